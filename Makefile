@@ -1,0 +1,51 @@
+# ──────────────────────────────────────────────────────────────
+# Makefile   LISFA venv, build, tests and sign-off
+# ──────────────────────────────────────────────────────────────
+
+PYTHON   ?= python3.11
+KIT      ?= sky130
+VENV     := .venv
+PY       := $(VENV)/bin/python
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/lisfa_*.toml))
+
+.PHONY: all venv build test pytest signoff check-rings bench-generate clean
+
+# ── build ─────────────────────────────────────────────────────
+
+all: build
+
+venv: $(PY)
+
+$(PY): requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $(PY)
+
+build: $(PY)
+	$(PY) -m lisfa.build --kit $(KIT) --out build
+
+# ── tests and sign-off ────────────────────────────────────────
+
+test: pytest signoff
+	@echo "── signoff/pending ──"
+	@cat signoff/pending
+
+pytest: build
+	$(PY) -m pytest -q
+
+signoff: build
+	@for config in $(CONFIGS); do \
+	    echo "── signoff run $$config ──"; \
+	    PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config || exit 1; \
+	done
+
+check-rings: build
+	$(PY) -m lisfa.checks.rings build/gds
+
+# ── benchmarks ────────────────────────────────────────────────
+
+bench-generate: $(PY)
+	$(PY) -m lisfa.build --kit $(KIT) --out build/bench --time
+
+clean:
+	rm -rf build

@@ -1,0 +1,186 @@
+=======================
+LISFA design review
+=======================
+
+1 Scope
+=======
+
+The plan of the quantizer was reviewed before design work started. Each
+finding below names the failing case, the change made to the plan, and
+the test or run of this project that covers it. Where that test comes
+with a later part of the work, the row names the part, and the part is
+listed in ``signoff/pending`` until it exists.
+
+The parts are numbered as in the work plan: (1) primitives and ring
+check, (2) SKY130 comparator, (3) SKY130 ladder and flash, (4) SG13G2,
+(5) modulator model, (6) hand-over views.
+
+2 Findings of the first review
+==============================
+
+The table below holds the fourteen findings of the first review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - R1
+     - high
+     - At 40 µA a comparator, fifteen comparators alone reach 1.19 mW at
+       ff and 1.98 V, over the 1.0 mW row (SG13G2 0.63 mW against 0.6 mW).
+     - Static current at most 25 µA (SKY130) and 22 µA (SG13G2). Power is
+       summed at ff, high supply and the low resistor corner, with the
+       ladder, bias, clock and latch terms.
+     - Part 2: the power check of the sizing code. Part 3: ``power_mw``
+       of the fft bench at ff_hot and ff_cold.
+   * - R2
+     - high
+     - A 1 mV settling residue toward the previous full-scale input cancels
+       the 1 mV overdrive at the top references, and a threshold bisected
+       after the same history hides it.
+     - Preamplifier settles to 0.1 mV input-referred within 18 ns. The
+       decision bench bisects with a neutral history, then applies ±1 mV
+       after an opposite full-scale decision.
+     - Part 2: the settling check of the sizing code and the decision
+       bench at every corner.
+   * - R3
+     - high
+     - At ss, 1.62 V and -40 °C a gate-driven PMOS load needs its gate
+       near 0.38 V, which an NMOS-input error amplifier cannot reach.
+     - Loads mirrored from a PMOS diode; the common-mode loop steers NMOS
+       sinks; output common mode 1.20 V (SKY130) and 0.85 V (SG13G2).
+     - Part 2: operating-point check at comparators 1, 8 and 15 at every
+       corner, each device saturated by at least 50 mV.
+   * - R4
+     - high
+     - Taking the largest tap deviation at any time counts the charge of a
+       full-scale input step through the input pairs, about 28 mV on a
+       2 kΩ tap, whatever the latch does.
+     - Input ramps over 5 ns from the falling edge. ``tap_mv`` is judged
+       from 1 ns before to 15 ns after each rising edge; ``input_mv`` is
+       printed apart.
+     - Part 3: the kickback bench, its measurement compared once with Q/C
+       and the time constant of an RC ladder.
+   * - R5
+     - high
+     - Extracted flash benches at five corners, two kits and the faults
+       do not fit the CI time on 2 cores.
+     - 100 core-minutes split per bench; one ngspice run per bench and
+       corner with loops inside; one latch-fault entry.
+     - Every part: ``signoff run`` prints the time of each check in CI.
+       Part 3: the first extracted flash is timed on 2 cores before its
+       benches are written.
+   * - R6
+     - medium
+     - With σ = 5.5 mV the mean ± 3σ of 40 samples exceeds 20 mV in about
+       7% of seeds, about a quarter over four offset rows.
+     - σ at most 4.8 mV with at most 1 mV systematic.
+     - Part 2: the offset bench at tt and ss_cold; ``make offset-mc`` for
+       more samples.
+   * - R7
+     - medium
+     - Offset judged at tt only misses ss_cold, where the low pair starves
+       at the top references and the latch offset reaches the input
+       through only 10 dB of gain.
+     - Offset rows sample mismatch at tt and ss_cold. The sizing code
+       refers the latch offset through the lowest gain over corners.
+     - Part 2: the offset rows at ss_cold in every sign-off run.
+   * - R8
+     - medium
+     - On SG13G2 an output common mode of 0.80 V leaves 0.13 V across
+       the input device of comparator 1 at ss and 125 °C.
+     - Output common mode 0.85 V on SG13G2, checked with body effect at
+       comparators 1 and 15 at every corner.
+     - Part 4: the operating-point check of R3 on SG13G2.
+   * - R9
+     - medium
+     - With comparator rows in index order, taps k and 16-k can't both
+       sit beside comparator k.
+     - Rows interleaved 1, 15, 2, 14 up to 7, 9, 8 beside a ladder folded
+       at tap 8; outputs reordered in a channel.
+     - Part 3: LVS of the flash and the tap-short fault.
+   * - R10
+     - low
+     - A ±1 LSB bisection bracket clamps a threshold that lies further out
+       without a flag.
+     - The bracket is checked first and widened to full scale where it
+       does not hold.
+     - Part 3: a thresholds bench case with a threshold outside the
+       bracket.
+   * - R11
+     - low
+     - Deleting a whole ring side is also caught by a metal-only check,
+       while a one-pitch gap in the tap diffusion under intact metal would
+       pass it.
+     - The ring check traces tap diffusion, licon, li1, mcon and metal 1
+       each on its own and counts closed rings per cell. One fault cuts
+       one contact pitch of tap diffusion under intact metal; a second
+       removes a whole ring.
+     - Part 1: ``tests/test_rings.py`` (one-pitch gap under intact metal,
+       1 dbu gaps, missing corner and side contacts, missing ring, a pitch
+       just past the limit, bad input) and the ``ring_segment`` and
+       ``ring_missing`` faults of ``signoff/lisfa_sky130.toml``. Part 4:
+       the same faults on SG13G2.
+   * - R12
+     - low
+     - A stuck flash gives zero signal and noise power, so ENOB prints nan.
+     - The spectrum code voids the measure when either power is zero or not
+       finite.
+     - Part 3: a unit test with a constant code record.
+   * - R13
+     - low
+     - Eight bisection steps end at 0.68 mV on SKY130, so "1 mV beyond the
+       threshold" can be anywhere from 0.66 to 1.34 mV.
+     - Twelve steps, about 43 µV, in the offset and decision benches.
+     - Part 2: the decision bench compared once with a comparator model of
+       known delay.
+   * - R14
+     - low
+     - The specification asks for KLayout LVS on SG13G2, while ``signoff``
+       runs Magic and Netgen on both kits.
+     - No second LVS runner is written. The README and the datasheet say
+       which LVS ran.
+     - Part 1: README Section 2. Part 6: the datasheets.
+
+3 Cases of the second review
+============================
+
+A second reading of the plan gave the two cases below. Both hold for the
+plan as written. Neither bench exists yet, so each rule is carried in the
+reason of its row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - S1
+     - high
+     - Tap k is REFP of comparator k and REFN of comparator 16-k. When both
+       decide alike, the differential parts of their latch kicks cancel on
+       the tap. A bench that steps only between the full-scale ends sees
+       only that case; at +0.5 LSB, comparators 1 to 8 and 9 to 15 decide
+       oppositely and the kicks add.
+     - The kickback bench also settles the input at +0.5 and -0.5 LSB
+       before rising edges, keeps the full-scale cycles, and reports the
+       worst tap over all of them.
+     - Part 3: the kickback bench (row ``lisfa:bench:kickback``).
+   * - S2
+     - medium
+     - Near balance both StrongARM outputs fall together, so the NAND
+       latch drives OUT and OUTB high for a moment. A wrong low decision
+       then shows a rising OUT crossing, which the measure takes as a
+       correct decision.
+     - The decision bench times the last VDD/2 crossing of OUT after the
+       CLK edge, and voids the run unless OUT and OUTB are correct and
+       complementary before the next rising edge.
+     - Part 2: the decision bench (row ``lisfa:bench:decision``).

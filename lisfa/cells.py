@@ -1,0 +1,59 @@
+# ──────────────────────────────────────────────────────────────
+# cells.py   test cells of the primitives, each in its ring
+# ──────────────────────────────────────────────────────────────
+
+from dataclasses import dataclass
+
+import klayout.db as kdb
+
+from lisfa.errors import GeneratorError
+from lisfa.kits import get_kit
+from lisfa.layout.geometry import Painter, nm
+from lisfa.primitives import diffpair, guardring
+
+RING_CLEARANCE = 0.40     # core bounding box to ring tap, um
+
+
+@dataclass(frozen=True)
+class CellSpec:
+    primitive: str
+    params:    object
+    ring:      str        # p+ or n+
+
+
+TEST_CELLS = {
+    "lisfa_diffpair_nmos_small": CellSpec("diffpair", diffpair.DiffPair("test_pair_nmos", fingers=4, rows=1), "p+"),
+    "lisfa_diffpair_nmos_large": CellSpec("diffpair", diffpair.DiffPair("test_pair_nmos", fingers=16, rows=2), "p+"),
+    "lisfa_diffpair_pmos":       CellSpec("diffpair", diffpair.DiffPair("test_pair_pmos", fingers=8, rows=2,
+                                                                        body="VDD"), "n+"),
+}
+
+PRIMITIVES = {"diffpair": diffpair}
+
+
+def generate(kit_name, name, spec, device_map=None):
+    """Netlist circuit and layout of one test cell, in memory."""
+    kit = get_kit(kit_name)
+    device_map = device_map if device_map is not None else kit.DEVICE_MAP
+    if spec.primitive not in PRIMITIVES:
+        raise GeneratorError(f"unknown primitive {spec.primitive!r}")
+    module = PRIMITIVES[spec.primitive]
+    circuit = module.netlist(name, spec.params)
+    if spec.params.role not in device_map:
+        raise GeneratorError(f"role {spec.params.role!r} is not in the {kit.NAME} device map")
+    unit = device_map[spec.params.role]
+    kit.check_unit(unit)
+
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    painter = Painter(cell, kit.read_layer_map())
+    extent, stubs = module.layout(painter, kit, unit, spec.params)
+
+    # guard ring around the core, dummy gates tied to it
+    clearance = nm(RING_CLEARANCE)
+    ring = guardring.draw_ring(painter, kit, extent.enlarged(clearance, clearance), spec.ring, spec.params.body)
+    for side, x, (low, high) in stubs:
+        edge = ring.centre.left if side == "left" else ring.centre.right
+        painter.box("li", kdb.Box(min(edge, x), low, max(edge, x), high))
+    return circuit, layout, {name: 1}, kit

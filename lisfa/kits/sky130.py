@@ -1,0 +1,246 @@
+# ──────────────────────────────────────────────────────────────
+# sky130.py   SKY130 layer map, rules and MOS drawing
+# ──────────────────────────────────────────────────────────────
+
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as kdb
+
+from lisfa.errors import GeneratorError
+from lisfa.layout.geometry import nm, centres, rect
+
+NAME = "sky130"
+
+# ── layer map ─────────────────────────────────────────────────
+
+LAYER_NAMES = {
+    "nwell":    "nwell.drawing",
+    "diff":     "diff.drawing",
+    "tap":      "tap.drawing",
+    "poly":     "poly.drawing",
+    "licon":    "licon1.drawing",
+    "npc":      "npc.drawing",
+    "nsdm":     "nsdm.drawing",
+    "psdm":     "psdm.drawing",
+    "li":       "li1.drawing",
+    "mcon":     "mcon.drawing",
+    "met1":     "met1.drawing",
+    "met1_pin": "met1.pin",
+    "met1_txt": "met1.label",
+    "via":      "via.drawing",
+    "met2":     "met2.drawing",
+    "met2_pin": "met2.pin",
+    "met2_txt": "met2.label",
+}
+
+
+def layer_file():
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    return Path(root) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
+
+
+def read_layer_map(path=None):
+    """Layer and datatype of each name used here, from the kit's .lyp."""
+    path = Path(path) if path else layer_file()
+    if not path.is_file():
+        raise GeneratorError(f"sky130 layer file not found: {path}")
+    text = path.read_text()
+    found = {}
+    for name, layer, datatype in re.findall(r"<name>\s*([\w.]+)\s*-\s*(\d+)/(\d+)\s*</name>", text):
+        found[name] = (int(layer), int(datatype))
+    layers = {}
+    for key, name in LAYER_NAMES.items():
+        if name not in found:
+            raise GeneratorError(f"sky130 layer {name} missing from {path}")
+        layers[key] = found[name]
+    return layers
+
+
+# ── design rules (um) ─────────────────────────────────────────
+
+RULES = {
+    "min_w":                   0.42,
+    "min_l":                   0.15,
+    "diff_spacing":            0.27,
+    "poly_spacing":            0.21,
+    "poly_endcap":             0.13,
+    "licon_size":              0.17,
+    "licon_spacing":           0.17,
+    "licon_gate_spacing":      0.055,
+    "licon_diff_enclosure":    0.06,
+    "licon_poly_enclosure":    0.05,
+    "licon_poly_end":          0.08,
+    "licon_tap_enclosure":     0.12,
+    "poly_licon_diff_spacing": 0.19,
+    "npc_licon_enclosure":     0.10,
+    "npc_gate_spacing":        0.09,
+    "li_width":                0.17,
+    "li_spacing":              0.17,
+    "li_licon_end":            0.08,
+    "mcon_size":               0.17,
+    "mcon_spacing":            0.19,
+    "met1_mcon_enclosure":     0.03,
+    "met1_mcon_end":           0.06,
+    "met1_width":              0.14,
+    "met1_spacing":            0.14,
+    "via_size":                0.15,
+    "via_spacing":             0.17,
+    "met1_via_enclosure":      0.055,
+    "met1_via_end":            0.085,
+    "met2_via_enclosure":      0.055,
+    "met2_via_end":            0.085,
+    "met2_width":              0.14,
+    "met2_spacing":            0.14,
+    "implant_enclosure":       0.125,
+    "implant_width":           0.38,
+    "nwell_enclosure":         0.18,
+    "nwell_ndiff_spacing":     0.34,
+    "tap_diff_spacing":        0.27,
+}
+
+# Drawing choices that sit above the minimum rules
+SD_WIDTH      = 0.34     # contacted source or drain between gates
+LICON_PITCH   = 0.34
+MCON_PITCH    = 0.36
+SD_METAL      = 0.26     # met1 column over a source or drain, takes via1
+PAD_GAP       = 0.20     # diffusion edge to gate pad
+PAD_HEIGHT    = 0.33     # poly pad, licon plus 0.08 above and below
+RING_WIDTH    = 0.41     # tap band, licon plus 0.12 each side
+RING_PITCH    = 0.36     # licon and mcon pitch along a ring
+
+
+# ── device map ────────────────────────────────────────────────
+
+@dataclass(frozen=True)
+class Unit:
+    kind: str     # nmos or pmos
+    w:    float   # um, one finger
+    l:    float   # um
+
+
+MODELS = {
+    "nmos": {"spice": "sky130_fd_pr__nfet_01v8", "hdl21": "NMOS_1p8V_STD", "implant": "nsdm"},
+    "pmos": {"spice": "sky130_fd_pr__pfet_01v8", "hdl21": "PMOS_1p8V_STD", "implant": "psdm"},
+}
+
+
+# Unit geometry of each role; the sizing code adds the comparator's
+DEVICE_MAP = {
+    "test_pair_nmos": Unit("nmos", 1.0, 0.5),
+    "test_pair_pmos": Unit("pmos", 2.0, 0.5),
+}
+
+
+def check_unit(unit):
+    if unit.kind not in MODELS:
+        raise GeneratorError(f"sky130 has no device kind {unit.kind!r}")
+    if unit.w < RULES["min_w"] - 1e-9:
+        raise GeneratorError(f"width {unit.w} um is below the sky130 minimum of {RULES['min_w']} um (min_w)")
+    if unit.l < RULES["min_l"] - 1e-9:
+        raise GeneratorError(f"length {unit.l} um is below the sky130 minimum of {RULES['min_l']} um (min_l)")
+    for value, name in ((unit.w, "width"), (unit.l, "length")):
+        if abs(round(value * 200) - value * 200) > 1e-6:
+            raise GeneratorError(f"{name} {value} um is off the 5 nm grid")
+
+
+def spice_model(kind):
+    return MODELS[kind]["spice"]
+
+
+def hdl21_model(kind):
+    return MODELS[kind]["hdl21"]
+
+
+# ── MOS row drawing ───────────────────────────────────────────
+
+@dataclass
+class MosRow:
+    diff:      kdb.Box      # diffusion, nm
+    regions:   list         # x centre of each source or drain, nm
+    fingers:   list         # x centre of each gate finger, nm
+    pad_top:   tuple        # y range of top gate pads, nm
+    pad_bottom: tuple       # y range of bottom gate pads, nm
+    mcon_y:    list         # y centres of mcons in each column, nm
+    extent:    kdb.Box      # everything drawn, nm
+
+
+def row_width(unit, fingers):
+    """Diffusion length of a row of fingers, nm."""
+    return nm(SD_WIDTH) * (fingers + 1) + nm(unit.l) * fingers
+
+
+def draw_mos_row(painter, unit, x0, y0, pads):
+    """One diffusion strip of len(pads) gate fingers, contacted on every
+    source and drain. pads[i] is 'top' or 'bottom': the side on which
+    finger i gets its poly contact. Returns the geometry for routing."""
+    check_unit(unit)
+    r = RULES
+    fingers = len(pads)
+    if fingers < 1:
+        raise GeneratorError("a MOS row needs at least one finger")
+    put = painter.box
+
+    w, l, sd = nm(unit.w), nm(unit.l), nm(SD_WIDTH)
+    pitch = l + sd
+    length = row_width(unit, fingers)
+    diff = kdb.Box(x0, y0, x0 + length, y0 + w)
+    put("diff", diff)
+
+    # implant and well
+    enclosure = nm(r["implant_enclosure"])
+    put(MODELS[unit.kind]["implant"], diff.enlarged(enclosure, enclosure))
+    if unit.kind == "pmos":
+        well = nm(r["nwell_enclosure"])
+        put("nwell", diff.enlarged(well, well))
+
+    # source and drain columns
+    licon, mcon = nm(r["licon_size"]), nm(r["mcon_size"])
+    regions = [x0 + sd // 2 + i * pitch for i in range(fingers + 1)]
+    licon_y = centres(y0, y0 + w, licon, nm(LICON_PITCH), nm(r["li_licon_end"]))
+    mcon_y = centres(y0, y0 + w, mcon, nm(MCON_PITCH), nm(r["met1_mcon_end"]))
+    if not licon_y or not mcon_y:
+        raise GeneratorError(f"width {unit.w} um leaves no room for a contact")
+    for xc in regions:
+        for yc in licon_y:
+            put("licon", rect(xc, yc, licon, licon))
+        put("li", kdb.Box(xc - licon // 2, y0, xc + licon // 2, y0 + w))
+        for yc in mcon_y:
+            put("mcon", rect(xc, yc, mcon, mcon))
+        end = nm(r["met1_mcon_end"])
+        put("met1", kdb.Box(xc - nm(SD_METAL) // 2, mcon_y[0] - mcon // 2 - end,
+                            xc + nm(SD_METAL) // 2, mcon_y[-1] + mcon // 2 + end))
+
+    # gate fingers and pads
+    gap, height = nm(PAD_GAP), nm(PAD_HEIGHT)
+    endcap = nm(r["poly_endcap"])
+    pad_width = max(l, licon + 2 * nm(r["licon_poly_enclosure"]))
+    pad_top = (y0 + w + gap, y0 + w + gap + height)
+    pad_bottom = (y0 - gap - height, y0 - gap)
+    fingers_x = [x0 + sd + l // 2 + i * pitch for i in range(fingers)]
+    npc_x = {"top": [], "bottom": []}
+    for xc, side in zip(fingers_x, pads):
+        if side not in ("top", "bottom"):
+            raise GeneratorError(f"gate pad side {side!r} is neither top nor bottom")
+        low, high = pad_bottom if side == "bottom" else pad_top
+        bottom = low if side == "bottom" else y0 - endcap
+        top = high if side == "top" else y0 + w + endcap
+        put("poly", kdb.Box(xc - l // 2, bottom, xc + l // 2, top))
+        put("poly", kdb.Box(xc - pad_width // 2, low, xc + pad_width // 2, high))
+        put("licon", rect(xc, (low + high) // 2, licon, licon))
+        put("li", kdb.Box(xc - licon // 2, low, xc + licon // 2, high))
+        npc_x[side].append(xc)
+
+    # npc strip over each row of poly contacts
+    grow = licon // 2 + nm(r["npc_licon_enclosure"])
+    for side, xs in npc_x.items():
+        if not xs:
+            continue
+        low, high = pad_bottom if side == "bottom" else pad_top
+        yc = (low + high) // 2
+        put("npc", kdb.Box(min(xs) - grow, yc - grow, max(xs) + grow, yc + grow))
+
+    extent = kdb.Box(x0, pad_bottom[0], x0 + length, pad_top[1])
+    return MosRow(diff, regions, fingers_x, pad_top, pad_bottom, mcon_y, extent)

@@ -1,0 +1,50 @@
+# ──────────────────────────────────────────────────────────────
+# hdl.py   Hdl21 generator glue and kit compilation
+# ──────────────────────────────────────────────────────────────
+
+import io
+from decimal import Decimal
+
+import hdl21 as h
+
+from lisfa.errors import GeneratorError
+from lisfa.netlist.circuit import resolve
+
+COMPILERS = {"sky130": "sky130_hdl21"}
+
+
+def size(value):
+    """Micrometre number as hdl21 writes it, with no float noise."""
+    return h.Prefixed(number=Decimal(f"{value:.6g}"))
+
+
+def module(circuit, device_map, kit):
+    """Generic hdl21 module of a circuit, still kit-neutral."""
+    top = h.Module(name=circuit.name)
+    for port in circuit.ports:
+        top.add(h.Port(name=port))
+    nets = {port: getattr(top, port) for port in circuit.ports}
+
+    def net(name):
+        if name not in nets:
+            nets[name] = top.add(h.Signal(name=name))
+        return nets[name]
+
+    for device, unit in resolve(circuit, device_map, kit):
+        kind = h.MosType.NMOS if unit.kind == "nmos" else h.MosType.PMOS
+        params = h.MosParams(w=size(unit.w), l=size(unit.l), nf=1, tp=kind, model=kit.hdl21_model(unit.kind))
+        top.add(h.Mos(params)(d=net(device.d), g=net(device.g), s=net(device.s), b=net(device.b)),
+                name=device.name)
+    return top
+
+
+def write(circuit, device_map, kit):
+    """SPICE text through hdl21 and the kit's hdl21 package."""
+    if kit.NAME not in COMPILERS:
+        raise GeneratorError(f"no hdl21 compiler for kit {kit.NAME}")
+    compiler = __import__(COMPILERS[kit.NAME])
+    top = module(circuit, device_map, kit)
+    compiler.compile(top)
+    buffer = io.StringIO()
+    h.netlist(top, buffer, fmt="spice")
+    return buffer.getvalue()

@@ -1,0 +1,45 @@
+# LISFA
+
+LISFA is a Python library of analog layout primitives and the 4-bit flash quantizer built from them. The primitives are a common-centroid differential pair with dummies, a current mirror, a cross-coupled latch pair, a poly resistor string with end dummies, and a guard ring with well ties. One design serves SKY130 and SG13G2. The quantizer is meant for the loop of a discrete-time quadrature band-pass ΣΔ modulator in a body-area-network receiver, from -40 to 125 °C over a ±10% supply, after extraction.
+
+Each primitive is an Hdl21 generator that emits a SPICE netlist and a layout drawn with klayout.db. The netlist is written through `sky130_hdl21`, and a plain SPICE writer takes over when hdl21 cannot be imported.
+
+## 1 Set-up
+
+Two commands do all the set-up on a fresh machine. Both create the venv `.venv` (Python 3.11, packages pinned in `requirements.txt`) when it is missing.
+
+| command | what it does |
+|---|---|
+| `make` | builds every netlist and layout on the default kit (`KIT=sky130`) into `build/` |
+| `make test` | builds, runs pytest, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+
+`.ci/run` installs the system packages it needs and then calls `make test`.
+
+## 2 Tools
+
+The project needs the machine's `signoff` command, with Magic, Netgen and KLayout beside it, and the kits under `$PDK_ROOT`. `signoff` is the project's sign-off, and only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed items, all of which are listed in `signoff/pending` with their reasons.
+
+LVS on both kits is the Magic extraction and Netgen match run by `signoff`. The specification names KLayout LVS for SG13G2; no second LVS runner is written here (design review R14).
+
+## 3 Test cells
+
+Each primitive has test cells that `signoff run signoff/lisfa_sky130.toml` takes through DRC (the KLayout deck and Magic's full rules), LVS and extraction. The cells built so far are listed below.
+
+| cell | content | ring |
+|---|---|---|
+| `lisfa_diffpair_nmos_small` | NMOS pair, 4 fingers a side in one ABBA row, 1.0/0.5 µm units | p+ in the substrate, tied to VSS |
+| `lisfa_diffpair_nmos_large` | NMOS pair, 16 fingers a side in two rows (ABBAABBA over BAABBAAB) | p+ in the substrate, tied to VSS |
+| `lisfa_diffpair_pmos` | PMOS pair, 8 fingers a side in two rows, 2.0/0.5 µm units | n+ in an n-well, tied to VDD |
+
+The pair's ports are DA, DB, GA, GB, TAIL and the ring net. Dummy gates sit at both ends of every row, with their gates on the ring net and their source and drain on the tail.
+
+## 4 Other targets
+
+| target | what it does |
+|---|---|
+| `make venv` | creates `.venv` |
+| `make check-rings` | runs the guard-ring closure check on `build/gds` |
+| `make bench-generate` | times the generation of every test cell, netlist and GDS, into `build/bench` |
+| `make clean` | removes `build/` |
+
+The ring check (`python -m lisfa.checks.rings build/gds`) traces the tap diffusion, licon, li1, mcon and metal 1 of every ring separately and compares the number of closed rings in each cell with the number the generator wrote beside the GDS (`CELL.rings.json`). It exits 0 when every ring is closed, 1 when one is open or missing, and 2 when its input can't be read.
