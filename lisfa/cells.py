@@ -26,6 +26,10 @@ TEST_CELLS = {
     "lisfa_diffpair_nmos_large": CellSpec("diffpair", diffpair.DiffPair("test_pair_nmos", fingers=16, rows=2), "p+"),
     "lisfa_diffpair_pmos":       CellSpec("diffpair", diffpair.DiffPair("test_pair_pmos", fingers=8, rows=2,
                                                                         body="VDD"), "n+"),
+    "lisfa_diffpair_nmos_least": CellSpec("diffpair", diffpair.DiffPair("test_pair_least", fingers=4, rows=2,
+                                                                        dummies=2), "p+"),
+    "lisfa_diffpair_pmos_long":  CellSpec("diffpair", diffpair.DiffPair("test_pair_long", fingers=4, rows=1,
+                                                                        body="VDD"), "n+"),
 }
 
 PRIMITIVES = {"diffpair": diffpair}

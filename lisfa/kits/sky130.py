@@ -131,6 +131,8 @@ MODELS = {
 DEVICE_MAP = {
     "test_pair_nmos": Unit("nmos", 1.0, 0.5),
     "test_pair_pmos": Unit("pmos", 2.0, 0.5),
+    "test_pair_least": Unit("nmos", 0.42, 0.15),
+    "test_pair_long": Unit("pmos", 5.0, 2.0),
 }
 
 

@@ -30,8 +30,10 @@ Each primitive has test cells that `signoff run signoff/lisfa_sky130.toml` takes
 | `lisfa_diffpair_nmos_small` | NMOS pair, 4 fingers a side in one ABBA row, 1.0/0.5 µm units | p+ in the substrate, tied to VSS |
 | `lisfa_diffpair_nmos_large` | NMOS pair, 16 fingers a side in two rows (ABBAABBA over BAABBAAB) | p+ in the substrate, tied to VSS |
 | `lisfa_diffpair_pmos` | PMOS pair, 8 fingers a side in two rows, 2.0/0.5 µm units | n+ in an n-well, tied to VDD |
+| `lisfa_diffpair_nmos_least` | NMOS pair at the kit minimum, 0.42/0.15 µm units, 4 fingers a side in two rows, two dummies at each row end | p+ in the substrate, tied to VSS |
+| `lisfa_diffpair_pmos_long` | PMOS pair, 5.0/2.0 µm units, 4 fingers a side in one row | n+ in an n-well, tied to VDD |
 
-The pair's ports are DA, DB, GA, GB, TAIL and the ring net. Dummy gates sit at both ends of every row, with their gates on the ring net and their source and drain on the tail.
+The pair's ports are DA, DB, GA, GB, TAIL and the ring net. Each unit is two fingers around its drain, so the finger count a side must split into whole units over the rows, and a single row needs an even number of units for the ABBA order. Dummy gates sit at both ends of every row, with their gates on the ring net and their source and drain on the tail. Drain A and the tail run on metal 2 in a channel above each row, drain B and the tail in a mirrored channel below, so that the two drains see the same wiring.
 
 ## 4 Other targets
 
