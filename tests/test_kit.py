@@ -73,3 +73,42 @@ def test_device_map_models(sky130):
     assert sky130.spice_model("pmos") == "sky130_fd_pr__pfet_01v8"
     for unit in sky130.DEVICE_MAP.values():
         sky130.check_unit(unit)
+
+
+# ── drawing choices against the rules ─────────────────────────
+
+def at_least(value, bound):
+    return value >= bound - 1e-9
+
+
+def test_drawing_choices_meet_rules(sky130):
+    from lisfa.cells import RING_CLEARANCE
+    from lisfa.primitives.diffpair import SPINE_PITCH, TRACK_PITCH
+    r, k = sky130.RULES, sky130
+    pad_width = max(r["min_l"], r["licon_size"] + 2 * r["licon_poly_enclosure"])
+    checks = {
+        "licon to gate":          at_least(k.SD_WIDTH, r["licon_size"] + 2 * r["licon_gate_spacing"]),
+        "diff around licon":      at_least(k.SD_WIDTH, r["licon_size"] + 2 * r["licon_diff_enclosure"]),
+        "met1 column spacing":    at_least(r["min_l"] + k.SD_WIDTH - k.SD_METAL, r["met1_spacing"]),
+        "li column spacing":      at_least(r["min_l"] + k.SD_WIDTH - r["licon_size"], r["li_spacing"]),
+        "licon pitch":            at_least(k.LICON_PITCH, r["licon_size"] + r["licon_spacing"]),
+        "mcon pitch":             at_least(k.MCON_PITCH, r["mcon_size"] + r["mcon_spacing"]),
+        "ring pitch":             at_least(k.RING_PITCH, max(k.LICON_PITCH, k.MCON_PITCH)),
+        "met1 over via":          at_least(k.SD_METAL, r["via_size"] + 2 * r["met1_via_enclosure"]),
+        "met1 over mcon":         at_least(k.SD_METAL, r["mcon_size"] + 2 * r["met1_mcon_enclosure"]),
+        "met1 width":             at_least(k.SD_METAL, r["met1_width"]),
+        "poly licon to diff":     at_least(k.PAD_GAP + r["licon_poly_end"], r["poly_licon_diff_spacing"]),
+        "npc to gate":            at_least(k.PAD_GAP + r["licon_poly_end"] - r["npc_licon_enclosure"], r["npc_gate_spacing"]),
+        "gate strap to column":   at_least(k.PAD_GAP, r["li_spacing"]),
+        "pad height":             at_least(k.PAD_HEIGHT, r["licon_size"] + 2 * r["licon_poly_end"]),
+        "pad spacing":            at_least(r["min_l"] + k.SD_WIDTH - pad_width, r["poly_spacing"]),
+        "pad beyond endcap":      at_least(k.PAD_GAP, r["poly_endcap"]),
+        "li pad width":           at_least(r["licon_size"], r["li_width"]),
+        "ring tap width":         at_least(k.RING_WIDTH, r["licon_size"] + 2 * r["licon_tap_enclosure"]),
+        "ring to diffusion":      at_least(RING_CLEARANCE + r["implant_enclosure"], r["tap_diff_spacing"]),
+        "implant width":          at_least(r["min_w"] + 2 * r["implant_enclosure"], r["implant_width"]),
+        "met2 track spacing":     at_least(TRACK_PITCH - r["via_size"] - 2 * r["met2_via_enclosure"], r["met2_spacing"]),
+        "met2 track width":       at_least(r["via_size"] + 2 * r["met2_via_enclosure"], r["met2_width"]),
+        "spine spacing":          at_least(SPINE_PITCH - k.SD_METAL, r["met1_spacing"]),
+    }
+    assert [name for name, held in checks.items() if not held] == []

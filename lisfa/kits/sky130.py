@@ -32,8 +32,6 @@ LAYER_NAMES = {
     "met1_txt": "met1.label",
     "via":      "via.drawing",
     "met2":     "met2.drawing",
-    "met2_pin": "met2.pin",
-    "met2_txt": "met2.label",
 }
 
 
@@ -64,7 +62,6 @@ def read_layer_map(path=None):
 RULES = {
     "min_w":                   0.42,
     "min_l":                   0.15,
-    "diff_spacing":            0.27,
     "poly_spacing":            0.21,
     "poly_endcap":             0.13,
     "licon_size":              0.17,
@@ -87,7 +84,6 @@ RULES = {
     "met1_width":              0.14,
     "met1_spacing":            0.14,
     "via_size":                0.15,
-    "via_spacing":             0.17,
     "met1_via_enclosure":      0.055,
     "met1_via_end":            0.085,
     "met2_via_enclosure":      0.055,
@@ -97,7 +93,6 @@ RULES = {
     "implant_enclosure":       0.125,
     "implant_width":           0.38,
     "nwell_enclosure":         0.18,
-    "nwell_ndiff_spacing":     0.34,
     "tap_diff_spacing":        0.27,
 }
 
