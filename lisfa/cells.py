@@ -52,12 +52,16 @@ def generate(kit_name, name, spec, device_map=None):
     layout.dbu = 0.001
     cell = layout.create_cell(name)
     painter = Painter(cell, kit.read_layer_map())
-    extent, stubs = module.layout(painter, kit, unit, spec.params)
+    routed = module.layout(painter, kit, unit, spec.params)
 
-    # guard ring around the core, dummy gates tied to it
+    # guard ring around the core; dummy gates and rail spines tied to it
     clearance = nm(RING_CLEARANCE)
-    ring = guardring.draw_ring(painter, kit, extent.enlarged(clearance, clearance), spec.ring, spec.params.body)
-    for side, x, (low, high) in stubs:
+    ring = guardring.draw_ring(painter, kit, routed.extent.enlarged(clearance, clearance), spec.ring,
+                               spec.params.body)
+    for side, x, (low, high) in routed.stubs:
         edge = ring.centre.left if side == "left" else ring.centre.right
         painter.box("li", kdb.Box(min(edge, x), low, max(edge, x), high))
+    for (side, net), box in routed.spines.items():
+        if net == spec.params.body:
+            painter.box("met1", kdb.Box(box.left, ring.centre.bottom, box.right, box.top))
     return circuit, layout, {name: 1}, kit

@@ -83,7 +83,7 @@ def at_least(value, bound):
 
 def test_drawing_choices_meet_rules(sky130):
     from lisfa.cells import RING_CLEARANCE
-    from lisfa.primitives.diffpair import SPINE_PITCH, TRACK_PITCH
+    from lisfa.layout.rows import SPINE_PITCH, TRACK_PITCH
     r, k = sky130.RULES, sky130
     pad_width = max(r["min_l"], r["licon_size"] + 2 * r["licon_poly_enclosure"])
     checks = {

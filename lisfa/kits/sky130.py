@@ -169,10 +169,12 @@ def row_width(unit, fingers):
     return nm(SD_WIDTH) * (fingers + 1) + nm(unit.l) * fingers
 
 
-def draw_mos_row(painter, unit, x0, y0, pads):
-    """One diffusion strip of len(pads) gate fingers, contacted on every
-    source and drain. pads[i] is 'top' or 'bottom': the side on which
-    finger i gets its poly contact. Returns the geometry for routing."""
+def draw_mos_row(painter, unit, x0, y0, pads, contacts=None):
+    """One diffusion strip of len(pads) gate fingers. pads[i] is 'top' or
+    'bottom': the side on which finger i gets its poly contact. Every
+    source and drain is contacted unless contacts says otherwise, which
+    leaves the node between two stacked gates bare. Returns the geometry
+    for routing."""
     check_unit(unit)
     r = RULES
     fingers = len(pads)
@@ -196,11 +198,16 @@ def draw_mos_row(painter, unit, x0, y0, pads):
     # source and drain columns
     licon, mcon = nm(r["licon_size"]), nm(r["mcon_size"])
     regions = [x0 + sd // 2 + i * pitch for i in range(fingers + 1)]
+    contacts = contacts if contacts is not None else [True] * len(regions)
+    if len(contacts) != len(regions):
+        raise GeneratorError("a MOS row needs one contact flag for each source and drain")
     licon_y = centres(y0, y0 + w, licon, nm(LICON_PITCH), nm(r["li_licon_end"]))
     mcon_y = centres(y0, y0 + w, mcon, nm(MCON_PITCH), nm(r["met1_mcon_end"]))
     if not licon_y or not mcon_y:
         raise GeneratorError(f"width {unit.w} um leaves no room for a contact")
-    for xc in regions:
+    for xc, contacted in zip(regions, contacts):
+        if not contacted:
+            continue
         for yc in licon_y:
             put("licon", rect(xc, yc, licon, licon))
         put("li", kdb.Box(xc - licon // 2, y0, xc + licon // 2, y0 + w))

@@ -4,20 +4,11 @@
 
 from dataclasses import dataclass
 
-import klayout.db as kdb
-
 from lisfa.errors import GeneratorError
-from lisfa.layout.geometry import nm, rect, snap
+from lisfa.layout.rows import Row, route
 from lisfa.netlist.circuit import Circuit
 
 PORTS = ("DA", "DB", "GA", "GB")
-
-# Spine and track spacing (um)
-SPINE_PITCH = 0.46
-TRACK_PITCH = 0.46
-SPINE_CLEAR = 0.40     # row end to the first spine centre
-CHANNEL_GAP = 0.20     # row top to the channel
-ROW_GAP     = 0.26     # channel top to the next row
 
 
 @dataclass(frozen=True)
@@ -96,108 +87,16 @@ def netlist(name, params):
 
 def layout(painter, kit, unit, params):
     """Draws the pair with its lower left diffusion corner at the origin.
-    Returns the bounding box and the li stubs that tie the dummy gates to
-    the body, which the enclosing ring reaches."""
+    Drain A and the tail run in a channel above each row, drain B and the
+    tail in a mirrored channel below, so both drains see the same wiring."""
     check(params)
-    rules = kit.RULES
-    gates0, _ = row_nets(params, 0)
-    length = kit.row_width(unit, len(gates0))
-    w = nm(unit.w)
-
-    # vertical plan of one row: drain A and the tail in a channel above,
-    # drain B and the tail in a channel below, mirror images of each other
-    track_width = nm(rules["via_size"]) + 2 * nm(rules["met2_via_enclosure"])
-    track_pitch = nm(TRACK_PITCH)
-    via = nm(rules["via_size"])
-    mcon = nm(rules["mcon_size"])
-    via_end = nm(rules["met1_via_end"])
-    offset = nm(kit.PAD_GAP) + nm(kit.PAD_HEIGHT) + nm(CHANNEL_GAP) + track_width // 2
-    tracks = {
-        ("top", "DA"):            w + offset,
-        ("top", params.tail):     w + offset + track_pitch,
-        ("bottom", "DB"):         -offset,
-        ("bottom", params.tail):  -offset - track_pitch,
-    }
-    reach_top = tracks[("top", params.tail)] + via // 2 + via_end
-    reach_bottom = tracks[("bottom", params.tail)] - via // 2 - via_end
-    row_pitch = snap(reach_top - reach_bottom + nm(ROW_GAP))
-
-    # spine columns, left and right of the rows
-    spine_pitch, spine_clear = nm(SPINE_PITCH), nm(SPINE_CLEAR)
-    spine_x = {
-        ("left", params.tail):  -spine_clear,
-        ("left", "DA"):         -spine_clear - spine_pitch,
-        ("left", "GA"):         -spine_clear - 2 * spine_pitch,
-        ("right", params.tail): length + spine_clear,
-        ("right", "DB"):        length + spine_clear + spine_pitch,
-        ("right", "GB"):        length + spine_clear + 2 * spine_pitch,
-    }
-    joints = {key: [] for key in spine_x}
-    stubs = []
-
+    rows = []
     for row in range(params.rows):
-        y0 = row * row_pitch
         gates, regions = row_nets(params, row)
-        pads = []
-        for i, gate in enumerate(gates):
-            left_dummy = gate == "dummy" and i < params.dummies
-            pads.append("bottom" if gate == "B" or left_dummy else "top")
-        mos = kit.draw_mos_row(painter, unit, 0, y0, pads)
-
-        # source and drain columns out to their tracks
-        low_end = mos.mcon_y[0] - mcon // 2 - nm(rules["met1_mcon_end"])
-        high_end = mos.mcon_y[-1] + mcon // 2 + nm(rules["met1_mcon_end"])
-        for x, net in zip(mos.regions, regions):
-            taps = [key for key in tracks if key[1] == net]
-            bottom = min([low_end] + [y0 + tracks[key] - via // 2 - via_end for key in taps])
-            top = max([high_end] + [y0 + tracks[key] + via // 2 + via_end for key in taps])
-            painter.box("met1", kdb.Box(x - nm(kit.SD_METAL) // 2, bottom, x + nm(kit.SD_METAL) // 2, top))
-            for key in taps:
-                painter.box("via", rect(x, y0 + tracks[key], via, via))
-
-        # met2 tracks, the two drains over the same span
-        drain_span = (spine_x[("left", "DA")], spine_x[("right", "DB")])
-        tail_span = (spine_x[("left", params.tail)], spine_x[("right", params.tail)])
-        end = nm(rules["met2_via_end"]) + via // 2
-        for (side, net), y in tracks.items():
-            x_low, x_high = tail_span if net == params.tail else drain_span
-            painter.box("met2", kdb.Box(x_low - end, y0 + y - track_width // 2,
-                                        x_high + end, y0 + y + track_width // 2))
-            for key in spine_x:
-                if key[1] == net:
-                    joints[key].append(("via", y0 + y))
-
-        # gate straps on li
-        for side, (low, high), spine in (("A", mos.pad_top, ("left", "GA")),
-                                         ("B", mos.pad_bottom, ("right", "GB"))):
-            xs = [x for x, gate in zip(mos.fingers, gates) if gate == side]
-            x_low = min(xs + [spine_x[spine]]) - mcon // 2
-            x_high = max(xs + [spine_x[spine]]) + mcon // 2
-            painter.box("li", kdb.Box(x_low, low, x_high, high))
-            joints[spine].append(("mcon", (low + high) // 2))
-
-        # dummy gates towards the ring
-        left = [x for i, x in enumerate(mos.fingers) if i < params.dummies]
-        right = [x for i, x in enumerate(mos.fingers) if i >= len(gates) - params.dummies]
-        stubs.append(("left", max(left) + mcon // 2, mos.pad_bottom))
-        stubs.append(("right", min(right) - mcon // 2, mos.pad_top))
-
-    # spines on met1
-    spine_width = nm(kit.SD_METAL)
-    labels = {}
-    for key, x in spine_x.items():
-        ys = [y for _, y in joints[key]]
-        end = max(nm(rules["met1_via_end"]) + via // 2, nm(rules["met1_mcon_end"]) + mcon // 2)
-        box = kdb.Box(x - spine_width // 2, min(ys) - end, x + spine_width // 2, max(ys) + end)
-        painter.box("met1", box)
-        for kind, y in joints[key]:
-            if kind == "via":
-                painter.box("via", rect(x, y, via, via))
-            else:
-                painter.box("mcon", rect(x, y, mcon, mcon))
-        labels[key] = box
-    for (side, net), box in labels.items():
-        top = kdb.Box(box.left, box.top - spine_width, box.right, box.top)
-        painter.label("met1", top, net)
-
-    return painter.cell.bbox(), stubs
+        rows.append(Row(gates=[None if gate == "dummy" else f"G{gate}" for gate in gates],
+                        regions=regions,
+                        pads=["top" if gate == "A" else "bottom" for gate in gates if gate != "dummy"],
+                        above=["DA", params.tail],
+                        below=["DB", params.tail]))
+    spines = {"left": [params.tail, "DA", "GA"], "right": [params.tail, "DB", "GB"]}
+    return route(painter, kit, unit, rows, spines, ports=set(PORTS) | {params.tail})
