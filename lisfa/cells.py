@@ -9,7 +9,7 @@ import klayout.db as kdb
 from lisfa.errors import GeneratorError
 from lisfa.kits import get_kit
 from lisfa.layout.geometry import Painter, nm
-from lisfa.primitives import diffpair, guardring
+from lisfa.primitives import diffpair, guardring, latchpair, mirror
 
 RING_CLEARANCE = 0.40     # core bounding box to ring tap, um
 
@@ -30,9 +30,15 @@ TEST_CELLS = {
                                                                         dummies=2), "p+"),
     "lisfa_diffpair_pmos_long":  CellSpec("diffpair", diffpair.DiffPair("test_pair_long", fingers=4, rows=1,
                                                                         body="VDD"), "n+"),
+    "lisfa_mirror_nmos":         CellSpec("mirror", mirror.Mirror("test_mirror_nmos", ratio=(1, 4)), "p+"),
+    "lisfa_mirror_pmos_cascode": CellSpec("mirror", mirror.Mirror("test_mirror_pmos", ratio=(1, 2), cascode=True,
+                                                                  body="VDD"), "n+"),
+    "lisfa_latchpair_nmos":      CellSpec("latchpair", latchpair.LatchPair("test_latch_nmos", fingers=4), "p+"),
+    "lisfa_latchpair_pmos":      CellSpec("latchpair", latchpair.LatchPair("test_latch_pmos", fingers=4, rows=2,
+                                                                           source="VDD", body="VDD"), "n+"),
 }
 
-PRIMITIVES = {"diffpair": diffpair}
+PRIMITIVES = {"diffpair": diffpair, "mirror": mirror, "latchpair": latchpair}
 
 
 def generate(kit_name, name, spec, device_map=None):

@@ -124,10 +124,14 @@ MODELS = {
 
 # Unit geometry of each role; the sizing code adds the comparator's
 DEVICE_MAP = {
-    "test_pair_nmos": Unit("nmos", 1.0, 0.5),
-    "test_pair_pmos": Unit("pmos", 2.0, 0.5),
-    "test_pair_least": Unit("nmos", 0.42, 0.15),
-    "test_pair_long": Unit("pmos", 5.0, 2.0),
+    "test_pair_nmos":   Unit("nmos", 1.0, 0.5),
+    "test_pair_pmos":   Unit("pmos", 2.0, 0.5),
+    "test_pair_least":  Unit("nmos", 0.42, 0.15),
+    "test_pair_long":   Unit("pmos", 5.0, 2.0),
+    "test_mirror_nmos": Unit("nmos", 2.0, 1.0),
+    "test_mirror_pmos": Unit("pmos", 2.0, 1.0),
+    "test_latch_nmos":  Unit("nmos", 1.0, 0.15),
+    "test_latch_pmos":  Unit("pmos", 1.0, 0.15),
 }
 
 

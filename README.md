@@ -33,7 +33,16 @@ Each primitive has test cells that `signoff run signoff/lisfa_sky130.toml` takes
 | `lisfa_diffpair_nmos_least` | NMOS pair at the kit minimum, 0.42/0.15 µm units, 4 fingers a side in two rows, two dummies at each row end | p+ in the substrate, tied to VSS |
 | `lisfa_diffpair_pmos_long` | PMOS pair, 5.0/2.0 µm units, 4 fingers a side in one row | n+ in an n-well, tied to VDD |
 
+| `lisfa_mirror_nmos` | NMOS mirror 1:4, 2.0/1.0 µm units, the diode unit in the centre (OODOO) | p+ in the substrate, tied to VSS |
+| `lisfa_mirror_pmos_cascode` | PMOS mirror 1:2 with cascode, each unit a main, cascode, cascode, main stack | n+ in an n-well, tied to VDD |
+| `lisfa_latchpair_nmos` | NMOS cross-coupled pair, 4 fingers a device in one ABBA row, 1.0/0.15 µm units, sources on TAIL | p+ in the substrate, tied to VSS |
+| `lisfa_latchpair_pmos` | PMOS cross-coupled pair, 4 fingers a device in two rows, sources on VDD | n+ in an n-well, tied to VDD |
+
 The pair's ports are DA, DB, GA, GB, TAIL and the ring net. Each unit is two fingers around its drain, so the finger count a side must split into whole units over the rows, and a single row needs an even number of units for the ABBA order. Dummy gates sit at both ends of every row, with their gates on the ring net and their source and drain on the tail. Drain A and the tail run on metal 2 in a channel above each row, drain B and the tail in a mirrored channel below, so that the two drains see the same wiring.
+
+The mirror's ports are IN, OUT, VCASC (with cascode) and the rail. Each plain unit is two fingers around its drain. A cascoded unit is a main, cascode, cascode, main stack in one diffusion, with the main gates on IN and the cascode gates on VCASC, so the mirror works as a low-voltage cascode and the node between main and cascode is left uncontacted. The output unit count must be even so that the outputs sit evenly on both sides of the diode units.
+
+The latch pair's ports are X, Y, the source net and the ring net. Device A drains to X with its gate on Y, and device B the other way round. Drain X runs above each row and drain Y below, and the cross connections meet on the side spines, Y on the left and X on the right.
 
 ## 4 Other targets
 
