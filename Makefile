@@ -8,7 +8,7 @@ VENV     := .venv
 PY       := $(VENV)/bin/python
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/lisfa_*.toml))
 
-.PHONY: all venv build test pytest signoff check-rings bench-generate clean
+.PHONY: all venv build test pytest signoff check-rings check-ladder bench-generate clean
 
 # ── build ─────────────────────────────────────────────────────
 
@@ -26,7 +26,7 @@ build: $(PY)
 
 # ── tests and sign-off ────────────────────────────────────────
 
-test: pytest signoff
+test: pytest signoff check-ladder
 	@echo "── signoff/pending ──"
 	@cat signoff/pending
 
@@ -41,6 +41,9 @@ signoff: build
 
 check-rings: build
 	$(PY) -m lisfa.checks.rings build/gds
+
+check-ladder: signoff
+	$(PY) -m lisfa.checks.ladder
 
 # ── benchmarks ────────────────────────────────────────────────
 

@@ -9,9 +9,9 @@ import klayout.db as kdb
 from lisfa.errors import GeneratorError
 from lisfa.kits import get_kit
 from lisfa.layout.geometry import Painter, nm
-from lisfa.primitives import diffpair, guardring, latchpair, mirror
+from lisfa.primitives import diffpair, guardring, ladder, latchpair, mirror
 
-RING_CLEARANCE = 0.40     # core bounding box to ring tap, um
+RING_CLEARANCE = 0.55     # core bounding box to ring tap, um
 
 
 @dataclass(frozen=True)
@@ -36,9 +36,10 @@ TEST_CELLS = {
     "lisfa_latchpair_nmos":      CellSpec("latchpair", latchpair.LatchPair("test_latch_nmos", fingers=4), "p+"),
     "lisfa_latchpair_pmos":      CellSpec("latchpair", latchpair.LatchPair("test_latch_pmos", fingers=4, rows=2,
                                                                            source="VDD", body="VDD"), "n+"),
+    "lisfa_ladder":              CellSpec("ladder", ladder.Ladder("ladder_segment", segments=16, fold=8), "p+"),
 }
 
-PRIMITIVES = {"diffpair": diffpair, "mirror": mirror, "latchpair": latchpair}
+PRIMITIVES = {"diffpair": diffpair, "mirror": mirror, "latchpair": latchpair, "ladder": ladder}
 
 
 def generate(kit_name, name, spec, device_map=None):
@@ -64,9 +65,9 @@ def generate(kit_name, name, spec, device_map=None):
     clearance = nm(RING_CLEARANCE)
     ring = guardring.draw_ring(painter, kit, routed.extent.enlarged(clearance, clearance), spec.ring,
                                spec.params.body)
-    for side, x, (low, high) in routed.stubs:
+    for layer, side, x, (low, high) in routed.stubs:
         edge = ring.centre.left if side == "left" else ring.centre.right
-        painter.box("li", kdb.Box(min(edge, x), low, max(edge, x), high))
+        painter.box(layer, kdb.Box(min(edge, x), low, max(edge, x), high))
     for (side, net), box in routed.spines.items():
         if net == spec.params.body:
             painter.box("met1", kdb.Box(box.left, ring.centre.bottom, box.right, box.top))

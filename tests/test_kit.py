@@ -69,8 +69,9 @@ def test_unknown_device_kind(sky130):
 
 
 def test_device_map_models(sky130):
-    assert sky130.spice_model("nmos") == "sky130_fd_pr__nfet_01v8"
-    assert sky130.spice_model("pmos") == "sky130_fd_pr__pfet_01v8"
+    assert sky130.spice_model(sky130.Unit("nmos", 1.0, 0.5)) == "sky130_fd_pr__nfet_01v8"
+    assert sky130.spice_model(sky130.Unit("pmos", 1.0, 0.5)) == "sky130_fd_pr__pfet_01v8"
+    assert sky130.spice_model(sky130.Unit("rhigh", 2.85, 3.13)) == "sky130_fd_pr__res_high_po_2p85"
     for unit in sky130.DEVICE_MAP.values():
         sky130.check_unit(unit)
 

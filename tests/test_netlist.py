@@ -18,7 +18,8 @@ def devices(text):
     table = {}
     for instance, (model, nodes, params) in circuit["devices"].items():
         count = int(params.get("mult", 1)) * int(params.get("m", 1))
-        table[instance] = (model, tuple(nodes), float(params["w"]), float(params["l"]), int(params["nf"]), count)
+        sizes = tuple(float(params[key]) if key in params else None for key in ("w", "l", "nf"))
+        table[instance] = (model, tuple(nodes), sizes, count)
     return name, circuit["ports"], table
 
 

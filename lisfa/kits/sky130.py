@@ -21,6 +21,8 @@ LAYER_NAMES = {
     "diff":     "diff.drawing",
     "tap":      "tap.drawing",
     "poly":     "poly.drawing",
+    "poly_res": "poly.res",
+    "rpm":      "rpm.drawing",
     "licon":    "licon1.drawing",
     "npc":      "npc.drawing",
     "nsdm":     "nsdm.drawing",
@@ -94,6 +96,15 @@ RULES = {
     "implant_width":           0.38,
     "nwell_enclosure":         0.18,
     "tap_diff_spacing":        0.27,
+    "res_head":                2.16,
+    "res_slot_width":          0.19,
+    "res_slot_length":         2.00,
+    "res_slot_spacing":        0.35,
+    "res_slot_enclosure":      0.08,
+    "res_spacing":             0.21,
+    "res_diff_spacing":        0.48,
+    "rpm_enclosure":           0.20,
+    "npc_res_enclosure":       0.095,
 }
 
 # Drawing choices that sit above the minimum rules
@@ -105,14 +116,16 @@ PAD_GAP       = 0.20     # diffusion edge to gate pad
 PAD_HEIGHT    = 0.33     # poly pad, licon plus 0.08 above and below
 RING_WIDTH    = 0.41     # tap band, licon plus 0.12 each side
 RING_PITCH    = 0.36     # licon and mcon pitch along a ring
+SLOT_SPACING  = 0.52     # between res_high_po contact slots
+RES_GAP       = 0.50     # between resistor bodies
 
 
 # ── device map ────────────────────────────────────────────────
 
 @dataclass(frozen=True)
 class Unit:
-    kind: str     # nmos or pmos
-    w:    float   # um, one finger
+    kind: str     # nmos, pmos or rhigh
+    w:    float   # um, one finger or one resistor body
     l:    float   # um
 
 
@@ -120,6 +133,10 @@ MODELS = {
     "nmos": {"spice": "sky130_fd_pr__nfet_01v8", "hdl21": "NMOS_1p8V_STD", "implant": "nsdm"},
     "pmos": {"spice": "sky130_fd_pr__pfet_01v8", "hdl21": "PMOS_1p8V_STD", "implant": "psdm"},
 }
+
+# res_high_po comes in these body widths only, one model each
+RESISTOR_WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
+RESISTOR_MIN_L  = 0.50
 
 
 # Unit geometry of each role; the sizing code adds the comparator's
@@ -132,10 +149,31 @@ DEVICE_MAP = {
     "test_mirror_pmos": Unit("pmos", 2.0, 1.0),
     "test_latch_nmos":  Unit("nmos", 1.0, 0.15),
     "test_latch_pmos":  Unit("pmos", 1.0, 0.15),
+    "ladder_segment":   Unit("rhigh", 2.85, 3.13),
 }
 
 
+def is_resistor(unit):
+    return unit.kind == "rhigh"
+
+
+def terminals(unit):
+    return 3 if is_resistor(unit) else 4
+
+
 def check_unit(unit):
+    if is_resistor(unit):
+        least = min(RESISTOR_WIDTHS)
+        if unit.w < least:
+            raise GeneratorError(f"res_high_po width {unit.w} um is below the sky130 minimum of {least} um")
+        if unit.w not in RESISTOR_WIDTHS:
+            raise GeneratorError(f"res_high_po width {unit.w} um is not one of the kit's widths "
+                                 f"{', '.join(map(str, RESISTOR_WIDTHS))}")
+        if unit.l < RESISTOR_MIN_L - 1e-9:
+            raise GeneratorError(f"res_high_po length {unit.l} um is below {RESISTOR_MIN_L} um")
+        if abs(round(unit.l * 200) - unit.l * 200) > 1e-6:
+            raise GeneratorError(f"length {unit.l} um is off the 5 nm grid")
+        return
     if unit.kind not in MODELS:
         raise GeneratorError(f"sky130 has no device kind {unit.kind!r}")
     if unit.w < RULES["min_w"] - 1e-9:
@@ -147,12 +185,21 @@ def check_unit(unit):
             raise GeneratorError(f"{name} {value} um is off the 5 nm grid")
 
 
-def spice_model(kind):
-    return MODELS[kind]["spice"]
+def spice_model(unit):
+    if is_resistor(unit):
+        return f"sky130_fd_pr__res_high_po_{RESISTOR_WIDTHS[unit.w]}"
+    return MODELS[unit.kind]["spice"]
 
 
-def hdl21_model(kind):
-    return MODELS[kind]["hdl21"]
+def hdl21_model(unit):
+    return MODELS[unit.kind]["hdl21"]
+
+
+def hdl21_resistor(unit, length):
+    """The kit's hdl21 module call of a res_high_po body."""
+    import sky130_hdl21
+    module = getattr(sky130_hdl21.primitives, f"PP_PREC_{RESISTOR_WIDTHS[unit.w]}")
+    return module(sky130_hdl21.Sky130PrecResParams(l=length))
 
 
 # ── MOS row drawing ───────────────────────────────────────────
@@ -252,3 +299,64 @@ def draw_mos_row(painter, unit, x0, y0, pads, contacts=None):
 
     extent = kdb.Box(x0, pad_bottom[0], x0 + length, pad_top[1])
     return MosRow(diff, regions, fingers_x, pad_top, pad_bottom, mcon_y, extent)
+
+
+# ── res_high_po drawing ───────────────────────────────────────
+
+@dataclass
+class Resistor:
+    body:  kdb.Box      # poly.res, nm
+    heads: tuple        # met1 landing of the left and right head, nm
+    poly:  kdb.Box      # body and both heads, nm
+
+
+def resistor_length(unit):
+    """Poly length of a body with both heads, nm."""
+    return nm(unit.l) + 2 * nm(RULES["res_head"])
+
+
+def draw_resistor(painter, unit, x0, y0):
+    """One horizontal res_high_po body with a contact head at each end,
+    its lower left corner at (x0, y0). The implant and marker layers
+    that enclose it are drawn once over all bodies, by draw_resistor_marks."""
+    check_unit(unit)
+    if not is_resistor(unit):
+        raise GeneratorError(f"a {unit.kind} is no resistor")
+    r = RULES
+    w, l, head = nm(unit.w), nm(unit.l), nm(r["res_head"])
+    poly = kdb.Box(x0, y0, x0 + 2 * head + l, y0 + w)
+    body = kdb.Box(x0 + head, y0, x0 + head + l, y0 + w)
+    painter.box("poly", poly)
+    painter.box("poly_res", body)
+
+    slot_width, slot_length = nm(r["res_slot_width"]), nm(r["res_slot_length"])
+    edge = nm(r["res_slot_enclosure"])
+    rows = centres(y0, y0 + w, slot_width, slot_width + nm(SLOT_SPACING), edge)
+    mcon = nm(r["mcon_size"])
+    heads = []
+    for left in (x0, x0 + head + l):
+        for yc in rows:
+            painter.box("licon", kdb.Box(left + edge, yc - slot_width // 2, left + edge + slot_length,
+                                         yc + slot_width // 2))
+        li = kdb.Box(left, rows[0] - slot_width // 2 - edge, left + head, rows[-1] + slot_width // 2 + edge)
+        painter.box("li", li)
+        end = nm(r["met1_mcon_end"])
+        xs = centres(li.left, li.right, mcon, nm(MCON_PITCH), end)
+        ys = centres(li.bottom, li.top, mcon, nm(MCON_PITCH), end)
+        for x in xs:
+            for y in ys:
+                painter.box("mcon", rect(x, y, mcon, mcon))
+        pad = kdb.Box(xs[0] - mcon // 2 - end, ys[0] - mcon // 2 - end, xs[-1] + mcon // 2 + end,
+                      ys[-1] + mcon // 2 + end)
+        painter.box("met1", pad)
+        heads.append(pad)
+    return Resistor(body, tuple(heads), poly)
+
+
+def draw_resistor_marks(painter, poly):
+    """rpm, psdm and npc over a box that holds every resistor body."""
+    r = RULES
+    painter.box("rpm", poly.enlarged(nm(r["rpm_enclosure"]), nm(r["rpm_enclosure"])))
+    painter.box("psdm", poly.enlarged(nm(r["rpm_enclosure"]), nm(r["rpm_enclosure"])))
+    npc = nm(r["npc_res_enclosure"]) + 5
+    painter.box("npc", poly.enlarged(npc, npc))

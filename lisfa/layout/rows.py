@@ -33,7 +33,7 @@ class Row:
 @dataclass
 class Routed:
     extent: kdb.Box   # everything drawn, nm
-    stubs:  list      # (side, x, (low, high)) li stubs of the dummy gates
+    stubs:  list      # (layer, side, x, (low, high)) stubs that the ring meets
     spines: dict      # (side, net) -> met1 box of each spine
 
 
@@ -139,9 +139,9 @@ def route(painter, kit, unit, rows, spines, ports):
 
         # dummy gates towards the ring
         if lead:
-            stubs.append(("left", mos.fingers[lead - 1] + mcon // 2, mos.pad_bottom))
+            stubs.append(("li", "left", mos.fingers[lead - 1] + mcon // 2, mos.pad_bottom))
         if tail:
-            stubs.append(("right", mos.fingers[len(row.gates) - tail] - mcon // 2, mos.pad_top))
+            stubs.append(("li", "right", mos.fingers[len(row.gates) - tail] - mcon // 2, mos.pad_top))
 
         reach = offset + (len(row.above) - 1) * track_pitch + via // 2 + via_end if row.above else pads_depth
         y0 = snap(y0 + w + reach + nm(ROW_GAP))

@@ -9,12 +9,14 @@ from lisfa.errors import GeneratorError
 
 @dataclass(frozen=True)
 class Device:
-    name: str
-    role: str
-    d:    str
-    g:    str
-    s:    str
-    b:    str
+    name:  str
+    role:  str
+    nodes: tuple     # d g s b for a MOS, r0 r1 b for a resistor
+
+    d = property(lambda self: self.nodes[0])
+    g = property(lambda self: self.nodes[1])
+    s = property(lambda self: self.nodes[2])
+    b = property(lambda self: self.nodes[3])
 
 
 @dataclass
@@ -23,10 +25,10 @@ class Circuit:
     ports:   list
     devices: list = field(default_factory=list)
 
-    def add(self, name, role, d, g, s, b):
+    def add(self, name, role, *nodes):
         if any(device.name == name for device in self.devices):
             raise GeneratorError(f"device name {name} used twice in {self.name}")
-        self.devices.append(Device(name, role, d, g, s, b))
+        self.devices.append(Device(name, role, tuple(nodes)))
 
 
 def resolve(circuit, device_map, kit):
@@ -37,5 +39,8 @@ def resolve(circuit, device_map, kit):
             raise GeneratorError(f"role {device.role!r} of {device.name} is not in the {kit.NAME} device map")
         unit = device_map[device.role]
         kit.check_unit(unit)
+        if len(device.nodes) != kit.terminals(unit):
+            raise GeneratorError(f"{device.name} has {len(device.nodes)} nodes; a {unit.kind} has "
+                                 f"{kit.terminals(unit)}")
         rows.append((device, unit))
     return rows

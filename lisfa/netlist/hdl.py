@@ -31,10 +31,17 @@ def module(circuit, device_map, kit):
         return nets[name]
 
     for device, unit in resolve(circuit, device_map, kit):
+        if kit.is_resistor(unit):
+            # The kit's compile drops the length of a precision resistor,
+            # so the kit module is called here with its own parameters.
+            call = kit.hdl21_resistor(unit, size(unit.l))
+            r0, r1, body = map(net, device.nodes)
+            top.add(call(p=r0, n=r1, b=body), name=device.name)
+            continue
         kind = h.MosType.NMOS if unit.kind == "nmos" else h.MosType.PMOS
-        params = h.MosParams(w=size(unit.w), l=size(unit.l), nf=1, tp=kind, model=kit.hdl21_model(unit.kind))
-        top.add(h.Mos(params)(d=net(device.d), g=net(device.g), s=net(device.s), b=net(device.b)),
-                name=device.name)
+        params = h.MosParams(w=size(unit.w), l=size(unit.l), nf=1, tp=kind, model=kit.hdl21_model(unit))
+        d, g, s, b = map(net, device.nodes)
+        top.add(h.Mos(params)(d=d, g=g, s=s, b=b), name=device.name)
     return top
 
 

@@ -16,9 +16,8 @@ def write(circuit, device_map, kit):
     """Subcircuit text without hdl21, one line per unit device."""
     lines = [f".SUBCKT {circuit.name}", "+ " + " ".join(circuit.ports), ""]
     for device, unit in resolve(circuit, device_map, kit):
-        lines.append(f"x{device.name} {device.d} {device.g} {device.s} {device.b} "
-                     f"{kit.spice_model(unit.kind)} w={number(unit.w)} l={number(unit.l)} "
-                     f"nf=1 mult=1 m=1")
+        sizes = f"l={number(unit.l)}" if kit.is_resistor(unit) else f"w={number(unit.w)} l={number(unit.l)} nf=1"
+        lines.append(f"x{device.name} {' '.join(device.nodes)} {kit.spice_model(unit)} {sizes} mult=1 m=1")
     lines += ["", ".ENDS", ""]
     return "\n".join(lines)
 

@@ -1,0 +1,101 @@
+# ──────────────────────────────────────────────────────────────
+# test_ladder_check.py   ladder resistance check and its limits
+# ──────────────────────────────────────────────────────────────
+
+import pytest
+
+from lisfa.checks import ladder
+from lisfa.checks.ladder import LadderCheckError, compare, hand, parse, simulate
+
+
+def printout(volts, current):
+    lines = [f"v(t{k}) = {value:.6e}" for k, value in enumerate(volts)]
+    return "\n".join(lines + [f"i(vtop) = {-current:.5e}"]) + "\n"
+
+
+def resistors(path, values):
+    """A lisfa_ladder subcircuit of plain resistors."""
+    taps = " ".join(f"TAP{k}" for k in range(len(values) + 1))
+    lines = [f".subckt lisfa_ladder {taps} VSS"]
+    lines += [f"r{k} TAP{k} TAP{k + 1} {value}" for k, value in enumerate(values)]
+    path.write_text("\n".join(lines + [".ends", ""]))
+    return path
+
+
+# ── hand figure ───────────────────────────────────────────────
+
+def test_hand_figure(sky130):
+    body, heads, total = hand(sky130.Unit("rhigh", 2.85, 3.13))
+    assert body == pytest.approx(325 * 3.13 / 2.85)
+    assert heads == pytest.approx(345.8 / 3.006)
+    assert total == pytest.approx(472.0, abs=0.1)
+
+
+# ── limits ────────────────────────────────────────────────────
+
+@pytest.mark.parametrize("value, held", [(109.9, True), (110.1, False), (90.1, True), (89.9, False)])
+def test_limit(value, held):
+    assert compare([100.0, value], 100.0)[2] is held
+
+
+@pytest.mark.parametrize("measured, segment", [([100.0, 112.0], 2), ([112.0, 100.0], 1), ([95.0, 80.0], 2)])
+def test_worst_in_both_orders(measured, segment):
+    error, worst, _ = compare(measured, 100.0)
+    assert worst == segment
+    assert error == pytest.approx((measured[segment - 1] - 100.0) / 100.0)
+
+
+def test_nothing_measured():
+    with pytest.raises(LadderCheckError, match="no segment"):
+        compare([], 100.0)
+
+
+# ── reading ngspice ───────────────────────────────────────────
+
+def test_parse_segments():
+    assert parse(printout([0.0, 0.25, 1.0], 1e-3), 2) == pytest.approx([250.0, 750.0])
+
+
+@pytest.mark.parametrize("text, words", [
+    (printout([0.0, 0.5], 1e-3), "printed no v\\(t2\\)"),
+    (printout([0.0, 0.5, 1.0], 1e-3).replace("i(vtop)", "i(vx)"), "printed no i\\(vtop\\)"),
+    (printout([0.0, 0.5, 1.0], 1e-3).replace("5.000000e-01", "nan"), "not finite"),
+    (printout([0.0, 0.5, 1.0], 1e-3).replace("5.000000e-01", "5.0e-0x1"), "unreadable value"),
+    (printout([0.0, 0.5, 1.0], -1e-3), "not positive"),
+])
+def test_parse_rejects(text, words):
+    with pytest.raises(LadderCheckError, match=words):
+        parse(text, 2)
+
+
+# ── second simulation on plain resistors ──────────────────────
+
+def test_plain_resistors_read_back(tmp_path):
+    netlist = resistors(tmp_path / "ladder.spice", [472.0, 500.0, 944.0])
+    measured = simulate(netlist, 3, tmp_path / "run", corner=None)
+    assert measured == pytest.approx([472.0, 500.0, 944.0], rel=1e-4)
+    assert compare(measured, 472.0)[2] is False
+
+
+def test_missing_netlist(tmp_path, capsys):
+    assert ladder.main(["--netlist", str(tmp_path / "absent.spice"), "--folder", str(tmp_path)]) == 2
+    assert "ERROR no extracted netlist" in capsys.readouterr().out
+
+
+def test_missing_ngspice(tmp_path, monkeypatch):
+    netlist = resistors(tmp_path / "ladder.spice", [500.0])
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(LadderCheckError, match="ngspice is not on PATH"):
+        simulate(netlist, 1, tmp_path / "run", corner=None)
+
+
+def test_ngspice_error(tmp_path):
+    netlist = tmp_path / "ladder.spice"
+    netlist.write_text(".subckt lisfa_ladder TAP0 TAP1 VSS\nq1 TAP0 TAP1\n.ends\n")
+    with pytest.raises(LadderCheckError):
+        simulate(netlist, 1, tmp_path / "run", corner=None)
+
+
+def test_unknown_role(capsys):
+    assert ladder.main(["--role", "no_such_role"]) == 2
+    assert "role no_such_role" in capsys.readouterr().out

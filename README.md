@@ -37,6 +37,7 @@ Each primitive has test cells that `signoff run signoff/lisfa_sky130.toml` takes
 | `lisfa_mirror_pmos_cascode` | PMOS mirror 1:2 with cascode, each unit a main, cascode, cascode, main stack | n+ in an n-well, tied to VDD |
 | `lisfa_latchpair_nmos` | NMOS cross-coupled pair, 4 fingers a device in one ABBA row, 1.0/0.15 µm units, sources on TAIL | p+ in the substrate, tied to VSS |
 | `lisfa_latchpair_pmos` | PMOS cross-coupled pair, 4 fingers a device in two rows, sources on VDD | n+ in an n-well, tied to VDD |
+| `lisfa_ladder` | the flash ladder: sixteen res_high_po segments of 2.85/3.13 µm, folded at tap 8 into two columns, two dummy bodies at each end of each column, TAP0 to TAP16 labelled | p+ in the substrate, tied to VSS |
 
 The pair's ports are DA, DB, GA, GB, TAIL and the ring net. Each unit is two fingers around its drain, so the finger count a side must split into whole units over the rows, and a single row needs an even number of units for the ABBA order. Dummy gates sit at both ends of every row, with their gates on the ring net and their source and drain on the tail. Drain A and the tail run on metal 2 in a channel above each row, drain B and the tail in a mirrored channel below, so that the two drains see the same wiring.
 
@@ -44,13 +45,18 @@ The mirror's ports are IN, OUT, VCASC (with cascode) and the rail. Each plain un
 
 The latch pair's ports are X, Y, the source net and the ring net. Device A drains to X with its gate on Y, and device B the other way round. Drain X runs above each row and drain Y below, and the cross connections meet on the side spines, Y on the left and X on the right.
 
+The ladder's ports are TAP0 to TAP16 and the ring net, which is also the third terminal of every res_high_po body. Segment k runs from TAP(k-1) to TAP(k). The first column rises from TAP0 and the second falls to TAP16, so taps k and 16-k sit in the same row, the even taps on the inner sides of the columns and the odd taps on the outer sides. Each body has a 2.16 µm contact head at both ends with 0.19 × 2.0 µm licon slots. The dummy bodies have both heads on the ring net.
+
 ## 4 Other targets
 
 | target | what it does |
 |---|---|
 | `make venv` | creates `.venv` |
 | `make check-rings` | runs the guard-ring closure check on `build/gds` |
+| `make check-ladder` | simulates the extracted ladder at tt and compares each segment with the hand figure (part of `make test`) |
 | `make bench-generate` | times the generation of every test cell, netlist and GDS, into `build/bench` |
 | `make clean` | removes `build/` |
 
 The ring check (`python -m lisfa.checks.rings build/gds`) traces the tap diffusion, licon, li1, mcon and metal 1 of every ring separately and compares the number of closed rings in each cell with the number the generator wrote beside the GDS (`CELL.rings.json`). It exits 0 when every ring is closed, 1 when one is open or missing, and 2 when its input can't be read.
+
+The ladder check (`python -m lisfa.checks.ladder`) runs ngspice on the netlist that `signoff run` extracted from the ladder, at tt and 27 °C with 1 V across the string, and compares every segment with the hand figure: 325 Ω/sq times the drawn squares plus the contact heads, 345.8 Ω·µm over the body width plus 0.156 µm, as in the kit's res_high_po model. It fails when any segment lies more than 10% from the hand figure. Its result is in `doc/ladder.rst`.
