@@ -8,7 +8,7 @@ VENV     := .venv
 PY       := $(VENV)/bin/python
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/lisfa_*.toml))
 
-.PHONY: all venv build test pytest signoff check-rings check-ladder bench-generate clean
+.PHONY: all venv build test pytest signoff check-rings check-ladder tables bench-generate clean
 
 # ── build ─────────────────────────────────────────────────────
 
@@ -41,6 +41,9 @@ signoff: build
 
 check-rings: build
 	$(PY) -m lisfa.checks.rings build/gds
+
+tables: $(PY)
+	$(PY) -m lisfa.quantizer.tables --write
 
 check-ladder: signoff
 	$(PY) -m lisfa.checks.ladder
