@@ -6,9 +6,15 @@ PYTHON   ?= python3.11
 KIT      ?= sky130
 VENV     := .venv
 PY       := $(VENV)/bin/python
+SAMPLES  ?= 200
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/lisfa_*.toml))
 
-.PHONY: all venv build test pytest signoff check-rings check-ladder tables bench-generate clean
+# Own checks that fail now, each with its row in signoff/pending, as
+# --listed-miss CHECK; none at present
+SIZING_MISSES :=
+
+.PHONY: all venv build test pytest signoff sizing sizing-write offset-mc check-rings check-ladder \
+        bench-times tables bench-generate clean
 
 # ── build ─────────────────────────────────────────────────────
 
@@ -26,7 +32,7 @@ build: $(PY)
 
 # ── tests and sign-off ────────────────────────────────────────
 
-test: pytest signoff check-ladder
+test: pytest sizing signoff check-ladder bench-times
 	@echo "── signoff/pending ──"
 	@cat signoff/pending
 
@@ -39,6 +45,17 @@ signoff: build
 	    PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config || exit 1; \
 	done
 
+sizing: $(PY)
+	$(PY) -m lisfa.quantizer.sizing $(SIZING_MISSES)
+
+sizing-write: $(PY)
+	$(PY) -m lisfa.quantizer.sizing --write $(SIZING_MISSES)
+
+offset-mc: build
+	@for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
+	    signoff sim signoff/lisfa_sky130.toml offset --schematic --corner $$corner --samples $(SAMPLES) || exit 1; \
+	done
+
 check-rings: build
 	$(PY) -m lisfa.checks.rings build/gds
 
@@ -47,6 +64,9 @@ tables: $(PY)
 
 check-ladder: signoff
 	$(PY) -m lisfa.checks.ladder
+
+bench-times: signoff
+	$(PY) -m lisfa.checks.benchtime
 
 # ── benchmarks ────────────────────────────────────────────────
 

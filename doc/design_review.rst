@@ -36,8 +36,9 @@ The table below holds the fourteen findings of the first review.
      - Static current at most 25 µA (SKY130) and 22 µA (SG13G2). Power is
        summed at ff, high supply and the low resistor corner, with the
        ladder, bias, clock and latch terms.
-     - Part 2: the power check of the sizing code. Part 3: ``power_mw``
-       of the fft bench at ff_hot and ff_cold.
+     - Part 2: the static current and power checks of ``make sizing``,
+       at every corner (23.8 µA and 0.875 mW at ff_hot). Part 3:
+       ``power_mw`` of the fft bench at ff_hot and ff_cold.
    * - R2
      - high
      - A 1 mV settling residue toward the previous full-scale input cancels
@@ -46,16 +47,19 @@ The table below holds the fourteen findings of the first review.
      - Preamplifier settles to 0.1 mV input-referred within 18 ns. The
        decision bench bisects with a neutral history, then applies ±1 mV
        after an opposite full-scale decision.
-     - Part 2: the settling check of the sizing code and the decision
-       bench at every corner.
+     - Part 2: the settling check of ``make sizing`` at comparators 1, 8
+       and 15 at every corner, and the decision bench at every corner in
+       ``signoff run``. The decision bench failed at ss_hot while the
+       residue was 0.95 mV, and passes since the sizing settles.
    * - R3
      - high
      - At ss, 1.62 V and -40 °C a gate-driven PMOS load needs its gate
        near 0.38 V, which an NMOS-input error amplifier cannot reach.
      - Loads mirrored from a PMOS diode; the common-mode loop steers NMOS
        sinks; output common mode 1.20 V (SKY130) and 0.85 V (SG13G2).
-     - Part 2: operating-point check at comparators 1, 8 and 15 at every
-       corner, each device saturated by at least 50 mV.
+     - Part 2: the saturation and output common-mode checks of
+       ``make sizing`` at comparators 1, 8 and 15 at every corner, each
+       device saturated by at least 50 mV.
    * - R4
      - high
      - Taking the largest tap deviation at any time counts the charge of a
@@ -80,8 +84,9 @@ The table below holds the fourteen findings of the first review.
      - With σ = 5.5 mV the mean ± 3σ of 40 samples exceeds 20 mV in about
        7% of seeds, about a quarter over four offset rows.
      - σ at most 4.8 mV with at most 1 mV systematic.
-     - Part 2: the offset bench at tt and ss_cold; ``make offset-mc`` for
-       more samples.
+     - Part 2: the offset bench at tt and ss_cold in ``signoff run``, on
+       the schematic until the layout exists; the offset sigma check of
+       ``make sizing``; ``make offset-mc`` for more samples.
    * - R7
      - medium
      - Offset judged at tt only misses ss_cold, where the low pair starves
@@ -89,7 +94,9 @@ The table below holds the fourteen findings of the first review.
        through only 10 dB of gain.
      - Offset rows sample mismatch at tt and ss_cold. The sizing code
        refers the latch offset through the lowest gain over corners.
-     - Part 2: the offset rows at ss_cold in every sign-off run.
+     - Part 2: the offset rows at ss_cold in every sign-off run, and the
+       offset sigma check of ``make sizing``, which refers the latch
+       through the lowest gain over corners.
    * - R8
      - medium
      - On SG13G2 an output common mode of 0.80 V leaves 0.13 V across
@@ -137,8 +144,10 @@ The table below holds the fourteen findings of the first review.
      - Eight bisection steps end at 0.68 mV on SKY130, so "1 mV beyond the
        threshold" can be anywhere from 0.66 to 1.34 mV.
      - Twelve steps, about 43 µV, in the offset and decision benches.
-     - Part 2: the decision bench compared once with a comparator model of
-       known delay.
+     - Part 2: both benches bisect in twelve steps. The decision bench
+       reads behavioural comparators of 0.4 and 0.8 ns delay within 2%,
+       and the offset bench reads a 7.00 mV source within its final step
+       (``tests/test_benches.py``).
    * - R14
      - low
      - The specification asks for KLayout LVS on SG13G2, while ``signoff``
@@ -151,7 +160,8 @@ The table below holds the fourteen findings of the first review.
 ============================
 
 A second reading of the plan gave the two cases below. Both hold for the
-plan as written. Neither bench exists yet, so each rule is carried in the
+plan as written. The decision bench is built with the rule of S2. The
+kickback bench does not exist yet, so the rule of S1 is carried in the
 reason of its row in ``signoff/pending``.
 
 .. list-table::
@@ -183,4 +193,7 @@ reason of its row in ``signoff/pending``.
      - The decision bench times the last VDD/2 crossing of OUT after the
        CLK edge, and voids the run unless OUT and OUTB are correct and
        complementary before the next rising edge.
-     - Part 2: the decision bench (row ``lisfa:bench:decision``).
+     - Part 2: the decision bench times the last crossing and checks both
+       outputs at the end of the period; ``tests/test_benches.py`` runs
+       it on a behavioural comparator with such a pulse, correct and
+       wrong.

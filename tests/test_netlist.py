@@ -17,9 +17,8 @@ def devices(text):
     (name, circuit), = spice.parse(text).items()
     table = {}
     for instance, (model, nodes, params) in circuit["devices"].items():
-        count = int(params.get("mult", 1)) * int(params.get("m", 1))
-        sizes = tuple(float(params[key]) if key in params else None for key in ("w", "l", "nf"))
-        table[instance] = (model, tuple(nodes), sizes, count)
+        sizes = tuple(float(params[key]) if key in params else None for key in ("w", "l", "nf", "mult", "m"))
+        table[instance] = (model, tuple(nodes), sizes)
     return name, circuit["ports"], table
 
 

@@ -195,6 +195,25 @@ def hdl21_model(unit):
     return MODELS[unit.kind]["hdl21"]
 
 
+def diffusion(unit):
+    """Source and drain geometry of one finger as the rows draw it: each
+    contacted region of SD_WIDTH is shared by the two gates beside it."""
+    half = SD_WIDTH / 2
+    area = f"{unit.w * half:.6g}"
+    perimeter = f"{unit.w + SD_WIDTH:.6g}"
+    return {"ad": area, "as": area, "pd": perimeter, "ps": perimeter}
+
+
+def hdl21_multiplied(params, unit):
+    """Kit MOS parameters with m set equal to mult, which sets the
+    current, and the drawn source and drain geometry."""
+    from dataclasses import replace
+    import hdl21
+    geometry = {key: hdl21.Literal(value) for key, value in diffusion(unit).items()}
+    return replace(params, m=params.mult, ad=geometry["ad"], As=geometry["as"], pd=geometry["pd"],
+                   ps=geometry["ps"])
+
+
 def hdl21_resistor(unit, length):
     """The kit's hdl21 module call of a res_high_po body."""
     import sky130_hdl21

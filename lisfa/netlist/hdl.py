@@ -39,10 +39,20 @@ def module(circuit, device_map, kit):
             top.add(call(p=r0, n=r1, b=body), name=device.name)
             continue
         kind = h.MosType.NMOS if unit.kind == "nmos" else h.MosType.PMOS
-        params = h.MosParams(w=size(unit.w), l=size(unit.l), nf=1, tp=kind, model=kit.hdl21_model(unit))
+        params = h.MosParams(w=size(unit.w), l=size(unit.l), nf=1, mult=device.count, tp=kind,
+                             model=kit.hdl21_model(unit))
         d, g, s, b = map(net, device.nodes)
         top.add(h.Mos(params)(d=d, g=g, s=s, b=b), name=device.name)
     return top
+
+
+def multiply(top, kit, units):
+    """The kit's MOS models take mult for the mismatch only, so every
+    compiled MOS also gets m equal to mult, which sets its current."""
+    for name, instance in top.instances.items():
+        params = getattr(instance.of, "params", None)
+        if params is not None and hasattr(params, "mult") and hasattr(params, "m") and hasattr(params, "nf"):
+            instance.of = instance.of.module(kit.hdl21_multiplied(params, units[name]))
 
 
 def write(circuit, device_map, kit):
@@ -52,6 +62,7 @@ def write(circuit, device_map, kit):
     compiler = __import__(COMPILERS[kit.NAME])
     top = module(circuit, device_map, kit)
     compiler.compile(top)
+    multiply(top, kit, {device.name: unit for device, unit in resolve(circuit, device_map, kit)})
     buffer = io.StringIO()
     h.netlist(top, buffer, fmt="spice")
     return buffer.getvalue()

@@ -16,8 +16,14 @@ def write(circuit, device_map, kit):
     """Subcircuit text without hdl21, one line per unit device."""
     lines = [f".SUBCKT {circuit.name}", "+ " + " ".join(circuit.ports), ""]
     for device, unit in resolve(circuit, device_map, kit):
-        sizes = f"l={number(unit.l)}" if kit.is_resistor(unit) else f"w={number(unit.w)} l={number(unit.l)} nf=1"
-        lines.append(f"x{device.name} {' '.join(device.nodes)} {kit.spice_model(unit)} {sizes} mult=1 m=1")
+        if kit.is_resistor(unit):
+            sizes = f"l={number(unit.l)}"
+        else:
+            geometry = " ".join(f"{key}={value}" for key, value in kit.diffusion(unit).items())
+            sizes = f"w={number(unit.w)} l={number(unit.l)} nf=1 {geometry}"
+        count = device.count
+        lines.append(f"x{device.name} {' '.join(device.nodes)} {kit.spice_model(unit)} {sizes} "
+                     f"mult={count} m={count}")
     lines += ["", ".ENDS", ""]
     return "\n".join(lines)
 

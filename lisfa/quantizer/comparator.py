@@ -1,0 +1,119 @@
+# ──────────────────────────────────────────────────────────────
+# comparator.py   four-input preamplifier, StrongARM and NAND latch
+# ──────────────────────────────────────────────────────────────
+
+from lisfa.errors import GeneratorError
+from lisfa.netlist.circuit import Circuit
+
+PORTS = ["VINP", "VINN", "REFP", "REFN", "CLK", "VBN", "VBP", "VCMO", "OUT", "OUTB", "VDD", "VSS"]
+
+# ── preamplifier ──────────────────────────────────────────────
+# Pair 1 compares VINP with REFP, pair 2 VINN with REFN; the drains
+# cross so that OUTP - OUTN follows (VINP - VINN) - (REFP - REFN).
+# Two diode-connected devices across the outputs hold a full-scale
+# input off the supply, so the loads stay saturated and the output
+# common mode stays under control; they are off near a threshold.
+PREAMP = [
+    # device         role            d       g       s       b
+    ("input_vinp",   "input",        "OUTN", "VINP", "S1",   "VSS"),
+    ("input_refp",   "input",        "OUTP", "REFP", "S1",   "VSS"),
+    ("input_vinn",   "input",        "OUTP", "VINN", "S2",   "VSS"),
+    ("input_refn",   "input",        "OUTN", "REFN", "S2",   "VSS"),
+    ("tail_1",       "tail",         "S1",   "VBN",  "VSS",  "VSS"),
+    ("tail_2",       "tail",         "S2",   "VBN",  "VSS",  "VSS"),
+    ("load_p",       "load",         "OUTP", "VBP",  "VDD",  "VDD"),
+    ("load_n",       "load",         "OUTN", "VBP",  "VDD",  "VDD"),
+    ("clamp_p",      "clamp",        "OUTP", "OUTP", "OUTN", "VSS"),
+    ("clamp_n",      "clamp",        "OUTN", "OUTN", "OUTP", "VSS"),
+]
+
+# ── common-mode loop ──────────────────────────────────────────
+# The outputs meet at CMS through two equal resistors. As CMS rises,
+# the reference side of the loop's pair takes less of a fixed current
+# away from the sink diode, whose gate voltage sets the output sinks.
+# No PMOS diode sits in series with the pair, because its threshold
+# leaves no headroom at the low supply.
+COMMON_MODE = [
+    ("cm_input_sense",     "cm_input",   "VDD",  "CMS",  "SC",   "VSS"),
+    ("cm_input_reference", "cm_input",   "VCS",  "VCMO", "SC",   "VSS"),
+    ("cm_tail",            "tail",       "SC",   "VBN",  "VSS",  "VSS"),
+    ("cm_source",          "load",       "VCS",  "VBP",  "VDD",  "VDD"),
+    ("sink_diode",         "sink",       "VCS",  "VCS",  "VSS",  "VSS"),
+    ("sink_p",             "sink",       "OUTP", "VCS",  "VSS",  "VSS"),
+    ("sink_n",             "sink",       "OUTN", "VCS",  "VSS",  "VSS"),
+]
+SENSE = [
+    # device     role      r0      r1     b
+    ("sense_p",  "sense",  "OUTP", "CMS", "VSS"),
+    ("sense_n",  "sense",  "OUTN", "CMS", "VSS"),
+]
+
+# ── latch ─────────────────────────────────────────────────────
+# StrongARM with every inner node reset high while CLK is low. XN
+# falls first when OUTP is above OUTN, and the NAND latch then
+# drives OUT high; it holds while both XN and XP are high. Two
+# inverters buffer XN and XP, because the NAND inputs load them by
+# an amount that depends on the held state, which showed as a few
+# millivolts of history in the threshold.
+LATCH = [
+    ("latch_tail",      "latch_tail",    "T",    "CLK",  "VSS",  "VSS"),
+    ("latch_input_p",   "latch_input",   "P1",   "OUTP", "T",    "VSS"),
+    ("latch_input_n",   "latch_input",   "P2",   "OUTN", "T",    "VSS"),
+    ("latch_cross_np",  "latch_n",       "XN",   "XP",   "P1",   "VSS"),
+    ("latch_cross_nn",  "latch_n",       "XP",   "XN",   "P2",   "VSS"),
+    ("latch_cross_pp",  "latch_p",       "XN",   "XP",   "VDD",  "VDD"),
+    ("latch_cross_pn",  "latch_p",       "XP",   "XN",   "VDD",  "VDD"),
+    ("reset_xn",        "latch_reset",   "XN",   "CLK",  "VDD",  "VDD"),
+    ("reset_xp",        "latch_reset",   "XP",   "CLK",  "VDD",  "VDD"),
+    ("reset_p1",        "latch_reset",   "P1",   "CLK",  "VDD",  "VDD"),
+    ("reset_p2",        "latch_reset",   "P2",   "CLK",  "VDD",  "VDD"),
+    ("buffer_xn_p",     "logic_p",       "BN",   "XN",   "VDD",  "VDD"),
+    ("buffer_xn_n",     "logic_n",       "BN",   "XN",   "VSS",  "VSS"),
+    ("buffer_bn_p",     "logic_p",       "SN",   "BN",   "VDD",  "VDD"),
+    ("buffer_bn_n",     "logic_n",       "SN",   "BN",   "VSS",  "VSS"),
+    ("buffer_xp_p",     "logic_p",       "BP",   "XP",   "VDD",  "VDD"),
+    ("buffer_xp_n",     "logic_n",       "BP",   "XP",   "VSS",  "VSS"),
+    ("buffer_bp_p",     "logic_p",       "SP",   "BP",   "VDD",  "VDD"),
+    ("buffer_bp_n",     "logic_n",       "SP",   "BP",   "VSS",  "VSS"),
+    ("nand_out_pa",     "logic_p",       "OUT",  "SN",   "VDD",  "VDD"),
+    ("nand_out_pb",     "logic_p",       "OUT",  "OUTB", "VDD",  "VDD"),
+    ("nand_out_na",     "logic_n",       "OUT",  "SN",   "NA",   "VSS"),
+    ("nand_out_nb",     "logic_n",       "NA",   "OUTB", "VSS",  "VSS"),
+    ("nand_outb_pa",    "logic_p",       "OUTB", "SP",   "VDD",  "VDD"),
+    ("nand_outb_pb",    "logic_p",       "OUTB", "OUT",  "VDD",  "VDD"),
+    ("nand_outb_na",    "logic_n",       "OUTB", "SP",   "NB",   "VSS"),
+    ("nand_outb_nb",    "logic_n",       "NB",   "OUT",  "VSS",  "VSS"),
+]
+
+DEVICES = PREAMP + COMMON_MODE + LATCH
+
+
+def parallel(circuit, name, role, count, nodes):
+    circuit.add(name, role, *nodes, count=count)
+
+
+def series(circuit, name, role, count, first, last, body):
+    nodes = [first] + [f"{name}_{k}" for k in range(1, count)] + [last]
+    for unit in range(count):
+        circuit.add(f"{name}_{unit}", role, nodes[unit], nodes[unit + 1], body)
+
+
+def check_counts(counts, names):
+    missing = [name for name in names if name not in counts]
+    if missing:
+        raise GeneratorError(f"no unit count for {', '.join(missing)}")
+    for name in names:
+        if not isinstance(counts[name], int) or counts[name] < 1:
+            raise GeneratorError(f"unit count {counts[name]!r} of {name} must be a whole number from 1")
+
+
+def netlist(name, counts):
+    """Comparator by role; counts gives the units of each device, in
+    parallel for a transistor (mult and m) and in series for a resistor."""
+    check_counts(counts, [row[0] for row in DEVICES + SENSE])
+    circuit = Circuit(name, list(PORTS))
+    for device, role, *nodes in DEVICES:
+        parallel(circuit, device, role, counts[device], nodes)
+    for device, role, r0, r1, body in SENSE:
+        series(circuit, device, role, counts[device], r0, r1, body)
+    return circuit

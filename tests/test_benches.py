@@ -1,0 +1,129 @@
+# ──────────────────────────────────────────────────────────────
+# test_benches.py   offset and decision benches on known comparators
+# ──────────────────────────────────────────────────────────────
+
+import math
+import re
+
+import pytest
+
+from lisfa import netlist
+from lisfa.kits import get_kit
+from lisfa.quantizer import bias, comparator, maps
+from lisfa.quantizer.harness import run
+
+PORTS = " ".join(comparator.PORTS)
+STEP  = 2 * 0.0875 / 2 ** 12     # final bisection step, V
+
+# Dummy bias for the behavioural comparators, which ignore it
+BIAS = """
+.subckt lisfa_bias IBIAS VBP VDD VSS
+rbias IBIAS VSS 10k
+rload VBP VSS 1meg
+.ends
+"""
+
+
+def behavioural(delay, polarity=1, glitch=False):
+    """Master-slave comparator: decides on the rising CLK edge, shows the
+    decision on XN and XP as the StrongARM does, and its output follows
+    an RC charge whose VDD/2 crossing comes a known delay later. With glitch, OUT also rises for about 0.14 ns after every
+    edge, as a NAND latch does while both StrongARM outputs fall."""
+    sign = "> 0" if polarity > 0 else "< 0"
+    conductance = math.log(2) * 1e-12 / delay
+    level = "max(v(ramp), v(edge) * (v(late) < 0.5 ? 1 : 0))" if glitch else "v(ramp)"
+    lines = [
+        f".subckt lisfa_comparator {PORTS}",
+        f"bdecide decide 0 v = (v(vinp) - v(vinn) - v(refp) + v(refn)) {sign} ? 1 : 0",
+        "bclockb clockb 0 v = v(vdd) - v(clk)",
+        "bhalf half 0 v = v(vdd) / 2",
+        "smaster decide master clockb half switch",
+        "cmaster master 0 1p",
+        "bbuffer buffered 0 v = v(master)",
+        "sslave buffered slave clk half switch",
+        "cslave slave 0 1p",
+        f"bcharge 0 ramp i = (v(slave) - v(ramp)) * {conductance}",
+        "cramp ramp 0 1p",
+        "bedge edge 0 v = v(clk) > v(vdd) / 2 ? 1 : 0",
+        "rlate edge late 1k",
+        "clate late 0 0.2p",
+        "bxn xn 0 v = v(vdd) * (1 - v(slave))",
+        "bxp xp 0 v = v(vdd) * v(slave)",
+        f"bout out 0 v = v(vdd) * {level}",
+        "boutb outb 0 v = v(vdd) * (1 - v(ramp))",
+        ".model switch sw vt=0 vh=0 ron=1 roff=1e12",
+        ".ends",
+    ]
+    return "\n".join(lines) + BIAS
+
+
+def sized(offset_mv=0.0, split=False):
+    """The sized comparator and bias, with a source in series with the
+    gate of the VINN device, or half of it at each input device."""
+    kit = get_kit("sky130")
+    units, counts = maps.read("sky130")
+    text = netlist.write(comparator.netlist("lisfa_comparator", counts), units, kit)
+    plus, minus = (offset_mv / 2, offset_mv / 2) if split else (0.0, offset_mv)
+    for device, node, shifted, value, sense in (("input_vinp", "VINP", "SHIFTED_P", plus, "VINP SHIFTED_P"),
+                                                ("input_vinn", "VINN", "SHIFTED_N", minus, "SHIFTED_N VINN")):
+        pattern = rf"(x{device}\n\+ \S+ ){node}( )"
+        text, found = re.subn(pattern, rf"\g<1>{shifted}\g<2>", text)
+        assert found == 1
+        text = text.replace(".ENDS", f"v{device} {sense} {value}m\n.ENDS", 1)
+    return text + netlist.write(bias.netlist("lisfa_bias", counts), units, kit)
+
+
+# ── offset bench ──────────────────────────────────────────────
+
+def test_offset_reads_a_series_source(tmp_path):
+    plain, _ = run("benches/offset.sp", sized(0.0), tmp_path / "plain")
+    shifted, _ = run("benches/offset.sp", sized(7.0), tmp_path / "shifted")
+    assert shifted["mid_mv"] - plain["mid_mv"] == pytest.approx(7.00, abs=1e3 * STEP)
+
+
+def test_offset_reads_a_split_source_at_the_top(tmp_path):
+    # At the top pair the low pair has less gain, so a source on one
+    # input reads low; split over both inputs it reads in full.
+    plain, _ = run("benches/offset.sp", sized(0.0), tmp_path / "plain")
+    shifted, _ = run("benches/offset.sp", sized(7.0, split=True), tmp_path / "shifted")
+    assert shifted["top_mv"] - plain["top_mv"] == pytest.approx(7.00, abs=1e3 * STEP)
+
+
+def test_offset_reads_a_behavioural_threshold(tmp_path):
+    cells = behavioural(0.5e-9).replace("- v(refp) + v(refn)) > 0", "- v(refp) + v(refn) - 0.007) > 0")
+    figures, _ = run("benches/offset.sp", cells, tmp_path, models=False)
+    assert figures["mid_mv"] == pytest.approx(7.00, abs=1e3 * STEP)
+    assert figures["top_mv"] == pytest.approx(7.00, abs=1e3 * STEP)
+
+
+def test_offset_outside_the_bracket_prints_nothing(tmp_path):
+    cells = behavioural(0.5e-9).replace("- v(refp) + v(refn)) > 0", "- v(refp) + v(refn) - 0.1) > 0")
+    figures, output = run("benches/offset.sp", cells, tmp_path, models=False)
+    assert "mid_mv" not in figures and "top_mv" not in figures
+    assert "outside the bracket" in output
+
+
+# ── decision bench ────────────────────────────────────────────
+
+@pytest.mark.parametrize("delay", [0.4e-9, 0.8e-9])
+def test_decision_reads_a_known_delay(tmp_path, delay):
+    figures, _ = run("benches/decision.sp", behavioural(delay), tmp_path, models=False)
+    assert figures["decision_ns"] == pytest.approx(delay * 1e9, rel=0.02)
+
+
+def test_wrong_decision_voids(tmp_path):
+    figures, output = run("benches/decision.sp", behavioural(0.5e-9, polarity=-1), tmp_path, models=False)
+    assert "decision_ns" not in figures
+    assert "wrong or missing" in output
+
+
+def test_glitch_is_not_a_decision(tmp_path):
+    figures, _ = run("benches/decision.sp", behavioural(0.8e-9, glitch=True), tmp_path, models=False)
+    assert figures["decision_ns"] == pytest.approx(0.8, rel=0.02)
+
+
+def test_glitch_before_a_wrong_decision_voids(tmp_path):
+    cells = behavioural(0.8e-9, polarity=-1, glitch=True)
+    figures, output = run("benches/decision.sp", cells, tmp_path, models=False)
+    assert "decision_ns" not in figures
+    assert "wrong or missing" in output

@@ -11,7 +11,7 @@ Two commands do all the set-up on a fresh machine. Both create the venv `.venv` 
 | command | what it does |
 |---|---|
 | `make` | builds every netlist and layout on the default kit (`KIT=sky130`) into `build/` |
-| `make test` | builds, runs pytest, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make test` | builds, runs pytest and the comparator sizing checks, runs `signoff run` on every configuration in `signoff/`, checks the ladder resistance, prints the bench times and `signoff/pending` |
 
 `.ci/run` installs the system packages it needs and then calls `make test`.
 
@@ -47,14 +47,23 @@ The latch pair's ports are X, Y, the source net and the ring net. Device A drain
 
 The ladder's ports are TAP0 to TAP16 and the ring net, which is also the third terminal of every res_high_po body. Segment k runs from TAP(k-1) to TAP(k). The first column rises from TAP0 and the second falls to TAP16, so taps k and 16-k sit in the same row, the even taps on the inner sides of the columns and the odd taps on the outer sides. Each body has a 2.16 µm contact head at both ends with 0.19 × 2.0 µm licon slots. The dummy bodies have both heads on the ring net.
 
-## 4 Other targets
+## 4 Comparator
+
+`lisfa_comparator` is built as a schematic, with `lisfa_bias`, from the device map `lisfa/quantizer/maps/sky130.json` that the sizing code writes. Its design, sizing and bench results are in `doc/comparator_sky130.rst`. Two benches run on it in `signoff run`: `benches/offset.sp` bisects the threshold at mid scale and at the +7 LSB references in each mismatch sample, and `benches/decision.sp` times a decision at 1 mV beyond the threshold after an opposite full-scale decision. Until the layout exists, the offset and decision rows hold on the schematic only.
+
+## 5 Other targets
 
 | target | what it does |
 |---|---|
 | `make venv` | creates `.venv` |
+| `make sizing` | simulates the comparator at comparators 1, 8 and 15 at every corner and runs the sizing checks; fails when the committed device map differs from the sizing |
+| `make sizing-write` | writes the device map of the sizing |
+| `make offset-mc SAMPLES=N` | runs the offset bench with N mismatch samples at every corner |
+| `make tables` | writes the unit-device tables of `lisfa/quantizer/tables/sky130` |
 | `make check-rings` | runs the guard-ring closure check on `build/gds` |
 | `make check-ladder` | simulates the extracted ladder at tt and compares each segment with the hand figure (part of `make test`) |
-| `make bench-generate` | times the generation of every test cell, netlist and GDS, into `build/bench` |
+| `make bench-generate` | times the generation of every cell, netlist and GDS, into `build/bench` |
+| `make bench-times` | prints the time of each bench run of the last `signoff run`, by corner |
 | `make clean` | removes `build/` |
 
 The ring check (`python -m lisfa.checks.rings build/gds`) traces the tap diffusion, licon, li1, mcon and metal 1 of every ring separately and compares the number of closed rings in each cell with the number the generator wrote beside the GDS (`CELL.rings.json`). It exits 0 when every ring is closed, 1 when one is open or missing, and 2 when its input can't be read.
