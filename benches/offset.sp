@@ -73,7 +73,7 @@ foreach case 0 1
     let middle = ($low_end + $high_end) / 2
     set middle = "$&middle"
     alter vdiff dc = $&middle
-    tran 50p 1.5n 0 15p
+    tran 50p 1.0n 0 15p
     let decided = v(xdut.xp)[length(v(xdut.xp)) - 1] - v(xdut.xn)[length(v(xdut.xn)) - 1]
     if decided > 0
       set high_end = $middle
