@@ -14,7 +14,6 @@ xbias    ibias   vbp  vdd  vss  lisfa_bias
 vcmo     vcmo    0   1.2
 
 * corner values read back in the control script
-vcm      cm      0   {vcm}
 vlsb     lsb     0   {lsb}
 vtop     top     0   {tap_top}
 vbottom  bottom  0   {tap_bottom}
@@ -40,7 +39,7 @@ set num_threads=1
 * Each tran opens a new plot, so values that must outlive it are kept
 * as shell variables and turned back into vectors where needed.
 op
-let value = v(cm)
+let value = v(common)
 set common = "$&value"
 let value = v(lsb)
 set lsb = "$&value"

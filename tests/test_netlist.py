@@ -77,3 +77,16 @@ def test_unknown_role(sky130):
     circuit.add("m0", "no_such_role", "A", "B", "A", "B")
     with pytest.raises(GeneratorError, match="role 'no_such_role'"):
         spice.write(circuit, sky130.DEVICE_MAP, sky130)
+
+
+@pytest.mark.parametrize("name", ["lisfa_comparator", "lisfa_bias"])
+def test_quantizer_paths_agree(name):
+    from lisfa.build import SCHEMATICS
+    from lisfa.kits import get_kit
+    from lisfa.quantizer import maps
+    kit = get_kit("sky130")
+    units, counts = maps.read("sky130")
+    circuit = SCHEMATICS[name](name, counts)
+    through_hdl21 = devices(hdl.write(circuit, units, kit))
+    assert through_hdl21 == devices(spice.write(circuit, units, kit))
+    assert all(sizes[3] == sizes[4] for _, _, sizes in through_hdl21[2].values() if sizes[3] is not None)
