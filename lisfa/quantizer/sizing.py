@@ -76,7 +76,7 @@ SYSTEMATIC_MAX    = 1.0e-3    # V, input-referred
 CM_WINDOW         = (1.05, 1.42)
 COMPARATORS       = (1, 8, 15)
 SWITCHED          = 650e-15   # F, clock and latch charge of the flash
-RESISTOR_LOW      = 280.0     # ohm/sq of res_high_po at the low corner
+RESISTOR_LOW      = 277.0     # ohm/sq of res_high_po at the kit's low corner
 FLASH_COUNT       = 15
 
 # Devices that must stay saturated; the latch and logic switch
