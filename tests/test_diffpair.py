@@ -106,3 +106,15 @@ def test_build_writes_three_files(tmp_path):
     names = sorted(path.relative_to(tmp_path).as_posix() for path in tmp_path.rglob("*") if path.is_file())
     assert names == ["gds/lisfa_diffpair_nmos_small.gds", "gds/lisfa_diffpair_nmos_small.rings.json",
                      "spice/lisfa_diffpair_nmos_small.spice"]
+
+
+def test_failing_writer_leaves_no_file(tmp_path):
+    from lisfa.build import write_together
+
+    def broken(path):
+        raise OSError("disk full")
+
+    with pytest.raises(OSError, match="disk full"):
+        write_together({tmp_path / "a.spice": lambda path: open(path, "w").write("x"),
+                        tmp_path / "b.gds": broken})
+    assert not [path for path in tmp_path.rglob("*") if path.is_file()]

@@ -4,14 +4,12 @@
 
 import argparse
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
-from lisfa.kits import get_kit
+from lisfa import ngspice
+from lisfa.kits import get_kit, sky130
 
 # res_high_po hand figures
 SHEET     = 325.0     # body sheet resistance, ohm per square
@@ -21,7 +19,6 @@ LIMIT     = 0.10      # largest relative difference
 STEPS     = 2000      # ngspice iteration limit for the operating point
 
 NETLIST = "build/signoff/lisfa_sky130/netlists/lisfa_ladder.spice"
-MODELS  = "sky130A/libs.tech/combined/sky130.lib.spice"
 
 
 class LadderCheckError(Exception):
@@ -38,12 +35,11 @@ def hand(unit):
 def deck(netlist, segments, corner="tt"):
     """Operating point of the ladder with 1 V across it. corner None
     loads no kit models, for a netlist of plain resistors."""
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
     taps = " ".join(f"t{k}" for k in range(segments + 1))
     probes = " ".join(f"v(t{k})" for k in range(segments + 1))
     return "\n".join([
         "* ladder segment resistance",
-        f".lib {root}/{MODELS} {corner}" if corner else "* no kit models",
+        f".lib {sky130.model_library()} {corner}" if corner else "* no kit models",
         f".include {Path(netlist).resolve()}",
         f"xladder {taps} 0 lisfa_ladder",
         f"vtop t{segments} 0 1.0",
@@ -83,16 +79,10 @@ def parse(text, segments):
 def simulate(netlist, segments, folder, corner="tt"):
     if not Path(netlist).is_file():
         raise LadderCheckError(f"no extracted netlist {netlist}; run signoff first")
-    if shutil.which("ngspice") is None:
-        raise LadderCheckError("ngspice is not on PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "ladder.sp").write_text(deck(netlist, segments, corner))
-    run = subprocess.run(["ngspice", "-b", "ladder.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "ladder.out").write_text(run.stdout + run.stderr)
-    if run.returncode:
-        raise LadderCheckError(f"ngspice exited with {run.returncode}; see {folder / 'ladder.out'}")
-    return parse(run.stdout, segments)
+    try:
+        return parse(ngspice.run(folder, "ladder", deck(netlist, segments, corner)), segments)
+    except ngspice.NgspiceError as error:
+        raise LadderCheckError(str(error))
 
 
 def compare(measured, expected, limit=LIMIT):

@@ -37,9 +37,17 @@ LAYER_NAMES = {
 }
 
 
+def kit_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+
+
 def layer_file():
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    return Path(root) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
+    return kit_root() / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
+
+
+def model_library():
+    """ngspice library of the kit's models, by process corner."""
+    return kit_root() / "libs.tech" / "combined" / "sky130.lib.spice"
 
 
 def read_layer_map(path=None):

@@ -2,13 +2,11 @@
 # harness.py   runs a bench deck outside sign-off, for tests
 # ──────────────────────────────────────────────────────────────
 
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
-LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
+from lisfa import ngspice
+from lisfa.kits import sky130
 
 # The tt corner of the locked SKY130 limits
 TT = {"process": "tt", "temp": 27, "vdd": 1.80, "lsb": 0.0875, "vcm": 1.10, "vrefn": 0.75, "vrefp": 1.45,
@@ -25,8 +23,7 @@ def assemble(deck, cells, corner=TT, models=True):
     lines = Path(deck).read_text().splitlines()
     header = [lines[0]]
     if models:
-        root = os.environ.get("PDK_ROOT", "/opt/pdk")
-        header.append(f".lib {root}/{LIBRARY} {corner['process']}")
+        header.append(f".lib {sky130.model_library()} {corner['process']}")
     header.append(f".temp {corner['temp']}")
     for name in ("vdd", "lsb", "vcm", "vrefn", "vrefp", "fclk"):
         header.append(f".param {name}={corner[name]}")
@@ -35,17 +32,10 @@ def assemble(deck, cells, corner=TT, models=True):
 
 
 def run(deck, cells, folder, corner=TT, models=True):
-    """Figures printed as 'name = number', and the whole output."""
-    if shutil.which("ngspice") is None:
-        raise HarnessError("ngspice is not on PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(assemble(deck, cells, corner, models))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (folder / "run.log").write_text(output)
-    if result.returncode:
-        raise HarnessError(f"ngspice exited with {result.returncode}; see {folder / 'run.log'}")
-    figures = {name: float(value) for name, value in
-               re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", result.stdout, re.M)}
+    """Figures printed as 'name = number', and what ngspice printed."""
+    try:
+        output = ngspice.run(folder, "run", assemble(deck, cells, corner, models))
+    except ngspice.NgspiceError as error:
+        raise HarnessError(str(error))
+    figures = {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", output, re.M)}
     return figures, output

@@ -3,18 +3,16 @@
 # ──────────────────────────────────────────────────────────────
 
 import math
-import os
 import re
-from pathlib import Path
 
 from lisfa.errors import GeneratorError
+from lisfa.kits import sky130
 
-MODELS = "sky130A/libs.tech/combined/continuous"
 DEVICE = {"nmos": "sky130_fd_pr__nfet_01v8", "pmos": "sky130_fd_pr__pfet_01v8"}
 
 
 def folder():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / MODELS
+    return sky130.model_library().parent / "continuous"
 
 
 def read(name):

@@ -6,14 +6,12 @@ import argparse
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from lisfa import netlist
+from lisfa import netlist, ngspice
 from lisfa.checks.ladder import hand as ladder_hand
 from lisfa.errors import GeneratorError
 from lisfa.kits import get_kit
@@ -23,7 +21,6 @@ from lisfa.quantizer.pelgrom import sigma_vth
 KIT     = "sky130"
 COMMAND = "python -m lisfa.quantizer.sizing --write"
 RUNS    = "build/sizing"
-LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 
 # ── design targets ────────────────────────────────────────────
 
@@ -151,11 +148,10 @@ def measure(k, name, expression):
 
 def deck(corner, units, counts, kit):
     """One ngspice run per corner: the comparators 1, 8 and 15 in turn."""
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
     vrefn, vrefp, vcm = 0.75, 1.45, 1.10
     lines = [
         f"* comparator sizing at {corner.name}",
-        f".lib {root}/{LIBRARY} {corner.process}",
+        f".lib {kit.model_library()} {corner.process}",
         f".temp {corner.temp}",
         ".include lisfa_comparator.spice",
         ".include lisfa_bias.spice",
@@ -230,12 +226,11 @@ def run_corner(corner, units, counts, kit, folder):
     folder.mkdir(parents=True, exist_ok=True)
     for name, build in (("lisfa_comparator", comparator.netlist), ("lisfa_bias", bias.netlist)):
         (folder / f"{name}.spice").write_text(netlist.write(build(name, counts), units, kit))
-    (folder / "sizing.sp").write_text(deck(corner, units, counts, kit))
-    run = subprocess.run(["ngspice", "-b", "sizing.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "sizing.out").write_text(run.stdout + run.stderr)
-    if run.returncode:
-        raise SizingError(f"ngspice exited with {run.returncode} at {corner.name}; see {folder / 'sizing.out'}")
-    return parse(run.stdout, corner.name)
+    try:
+        output = ngspice.run(folder, "sizing", deck(corner, units, counts, kit))
+    except ngspice.NgspiceError as error:
+        raise SizingError(f"{corner.name}: {error}")
+    return parse(output, corner.name)
 
 
 def parse(text, corner):
@@ -423,8 +418,6 @@ def main(argv=None):
     args = parser.parse_args(argv)
     kit = get_kit(KIT)
     try:
-        if shutil.which("ngspice") is None:
-            raise SizingError("ngspice is not on PATH")
         units, counts = choose(kit)
         if not args.write:
             committed = maps.read(KIT)

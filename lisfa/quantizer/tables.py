@@ -7,7 +7,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -17,13 +16,13 @@ from pathlib import Path
 import numpy as np
 
 from lisfa.errors import GeneratorError
-from lisfa.kits.sky130 import MODELS, Unit, check_unit
+from lisfa import ngspice
+from lisfa.kits.sky130 import MODELS, Unit, check_unit, model_library
 
 ROOT    = Path(__file__).resolve().parents[2]
 LIMITS  = ROOT / "signoff" / "lisfa_sky130.limits.toml"
 TABLES  = Path(__file__).resolve().parent / "tables" / "sky130"
 RUNS    = "build/tables"
-LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 COMMAND = "python -m lisfa.quantizer.tables --write"
 
 # Unit device of each table kind
@@ -104,8 +103,7 @@ def read_corners(path=LIMITS):
 # ── ngspice sweep ─────────────────────────────────────────────
 
 def library():
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    return Path(root) / LIBRARY
+    return model_library()
 
 
 def probe(kind):
@@ -192,12 +190,10 @@ def simulate(kind, corner, folder):
     folder.mkdir(parents=True, exist_ok=True)
     sweep = folder / "sweep.txt"
     sweep.unlink(missing_ok=True)
-    (folder / "sweep.sp").write_text(deck(kind, corner))
-
-    run = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "sweep.out").write_text(run.stdout + run.stderr)
-    if run.returncode:
-        raise TableError(f"{kind} {corner.name}: ngspice exited with {run.returncode}; see {folder / 'sweep.out'}")
+    try:
+        ngspice.run(folder, "sweep", deck(kind, corner))
+    except ngspice.NgspiceError as error:
+        raise TableError(f"{kind} {corner.name}: {error}")
     if not sweep.is_file():
         raise TableError(f"{kind} {corner.name}: ngspice wrote no sweep; see {folder / 'sweep.out'}")
     return parse(sweep.read_text(), kind, corner)
