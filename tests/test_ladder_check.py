@@ -62,6 +62,7 @@ def test_parse_segments():
     (printout([0.0, 0.5, 1.0], 1e-3).replace("5.000000e-01", "nan"), "not finite"),
     (printout([0.0, 0.5, 1.0], 1e-3).replace("5.000000e-01", "5.0e-0x1"), "unreadable value"),
     (printout([0.0, 0.5, 1.0], -1e-3), "not positive"),
+    (printout([0.0, 0.5, 1.0], 0.0), "not positive"),
 ])
 def test_parse_rejects(text, words):
     with pytest.raises(LadderCheckError, match=words):
@@ -75,6 +76,14 @@ def test_plain_resistors_read_back(tmp_path):
     measured = simulate(netlist, 3, tmp_path / "run", corner=None)
     assert measured == pytest.approx([472.0, 500.0, 944.0], rel=1e-4)
     assert compare(measured, 472.0)[2] is False
+
+
+@pytest.mark.parametrize("values", [[465.0, 480.0, 470.0], [480.0, 465.0, 470.0]])
+def test_printed_range(tmp_path, capsys, values):
+    netlist = resistors(tmp_path / "ladder.spice", values)
+    argv = ["--netlist", str(netlist), "--segments", "3", "--folder", str(tmp_path / "run"), "--corner", "none"]
+    assert ladder.main(argv) == 0
+    assert "extracted, none     465.0 to 480.0 ohm over 3 segments" in capsys.readouterr().out
 
 
 def test_missing_netlist(tmp_path, capsys):

@@ -126,6 +126,20 @@ def test_missing_ring(tmp_path, sky130, capsys):
     assert "metal 1 closes 0 of 1 rings" in out
 
 
+def test_cell_without_ring(tmp_path, sky130, capsys):
+    gds = ring_case(tmp_path, sky130, boxes=(), placed=0)
+    code, out = run(capsys, gds)
+    assert code == 0, out
+    assert f"{CELL}: 0 ring(s) closed on every traced layer" in out
+
+
+def test_ring_where_none_placed(tmp_path, sky130, capsys):
+    gds = ring_case(tmp_path, sky130, placed=0)
+    code, out = run(capsys, gds)
+    assert code == 1
+    assert "tap diffusion closes 1 of 0 rings" in out
+
+
 def test_fewer_rings_than_placed(tmp_path, sky130, capsys):
     gds = ring_case(tmp_path, sky130, placed=2)
     code, out = run(capsys, gds)
@@ -182,6 +196,7 @@ def test_missing_count_file(tmp_path, sky130, capsys):
     ('{"kit": "sky130", "contact_pitch_um": 0.36, "cells": {}}', "lists no cells"),
     ('{"kit": "sky130", "contact_pitch_um": 0.36, "cells": {"lisfa_ring_case": "one"}}', "is not a whole number"),
     ('{"kit": "sky130", "contact_pitch_um": -1, "cells": {"lisfa_ring_case": 1}}', "not a positive number"),
+    ('{"kit": "sky130", "contact_pitch_um": 0, "cells": {"lisfa_ring_case": 1}}', "not a positive number"),
     ('{"kit": "nokit", "contact_pitch_um": 0.36, "cells": {"lisfa_ring_case": 1}}', "unknown kit 'nokit'"),
 ])
 def test_garbled_count_file(tmp_path, sky130, capsys, text, words):

@@ -101,20 +101,22 @@ def main(argv=None):
     parser.add_argument("--role", default="ladder_segment")
     parser.add_argument("--segments", type=int, default=16)
     parser.add_argument("--folder", default="build/ladder")
+    parser.add_argument("--corner", default="tt", help="kit model corner, or none for a netlist of plain resistors")
     args = parser.parse_args(argv)
+    corner = None if args.corner == "none" else args.corner
     try:
         kit = get_kit(args.kit)
         if args.role not in kit.DEVICE_MAP:
             raise LadderCheckError(f"role {args.role} is not in the {kit.NAME} device map")
         unit = kit.DEVICE_MAP[args.role]
         body, heads, total = hand(unit)
-        measured = simulate(args.netlist, args.segments, args.folder)
+        measured = simulate(args.netlist, args.segments, args.folder, corner)
     except LadderCheckError as error:
         print(f"ladder check: ERROR {error}")
         return 2
     error, segment, held = compare(measured, total)
     print(f"hand figure      {total:8.1f} ohm   body {body:.1f} + heads {heads:.1f}, w {unit.w} l {unit.l} um")
-    print(f"extracted, tt    {min(measured):8.1f} to {max(measured):.1f} ohm over {len(measured)} segments")
+    print(f"{'extracted, ' + args.corner:16s} {min(measured):8.1f} to {max(measured):.1f} ohm over {len(measured)} segments")
     print(f"worst difference {100 * error:+8.1f} %     segment {segment}, limit {100 * LIMIT:.0f} %")
     print(f"ladder check: {'PASS' if held else 'FAIL'}")
     return 0 if held else 1
