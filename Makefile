@@ -9,11 +9,12 @@ PY       := $(VENV)/bin/python
 SAMPLES  ?= 200
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/lisfa_*.toml))
 
-# Own checks that fail now, each with its row in signoff/pending, as
-# --listed-miss CHECK; none at present
-SIZING_MISSES :=
+# Own checks that fail now, each named in a row of signoff/pending, as
+# --listed-miss CHECK
+SIZING_MISSES := --listed-miss "full scale"
+LOADED_MISSES :=
 
-.PHONY: all venv build test pytest signoff sizing sizing-write offset-mc check-rings check-ladder \
+.PHONY: all venv build test pytest signoff sizing sizing-write loaded offset-mc check-rings check-ladder \
         bench-times tables bench-generate clean
 
 # ── build ─────────────────────────────────────────────────────
@@ -32,7 +33,7 @@ build: $(PY)
 
 # ── tests and sign-off ────────────────────────────────────────
 
-test: pytest sizing signoff check-ladder bench-times
+test: pytest sizing loaded signoff check-ladder bench-times
 	@echo "── signoff/pending ──"
 	@cat signoff/pending
 
@@ -50,6 +51,9 @@ sizing: $(PY)
 
 sizing-write: $(PY)
 	$(PY) -m lisfa.quantizer.sizing --write $(SIZING_MISSES)
+
+loaded: build
+	$(PY) -m lisfa.quantizer.loaded $(LOADED_MISSES)
 
 offset-mc: build
 	@for corner in tt ss_cold ss_hot ff_cold ff_hot; do \

@@ -11,8 +11,7 @@ LISFA comparator decision time at 1 mV overdrive
 vdd      vdd     0   {vdd}
 vss      vss     0   0
 ibias    vdd     ibias  10u
-xbias    ibias   vbp  vdd  vss  lisfa_bias
-vcmo     vcmo    0   1.2
+xbias    ibias   vbp  vcmo  vdd  vss  lisfa_bias
 
 * corner values read back in the control script
 vlsb     lsb     0   {lsb}
@@ -33,7 +32,8 @@ vrefp    refp    0   {vcm}
 vrefn    refn    0   {vcm}
 vclk     clk     0   pulse(0 {vdd} 0.95n 100p 100p {period / 2 - 100p} {period})
 
-xdut     vinp vinn refp refn clk ibias vbp vcmo out outb vdd vss  lisfa_comparator
+xclock   clk     latch  isolate  equalizeb  vdd  vss  lisfa_clock
+xdut     vinp vinn refp refn latch isolate equalizeb ibias vbp vcmo out outb vdd vss  lisfa_comparator
 cout     out     0   20f
 coutb    outb    0   20f
 
@@ -80,7 +80,7 @@ foreach case 0 1
     let middle = ($low_end + $high_end) / 2
     set middle = "$&middle"
     alter vdiff dc = $&middle
-    tran 50p 2.2n 0 15p
+    tran 50p 3.5n 0 15p
     let decided = v(xdut.xp)[length(v(xdut.xp)) - 1] - v(xdut.xn)[length(v(xdut.xn)) - 1]
     if decided > 0
       set high_end = $middle

@@ -12,8 +12,9 @@ with a later part of the work, the row names the part, and the part is
 listed in ``signoff/pending`` until it exists.
 
 The parts are numbered as in the work plan: (1) primitives and ring
-check, (2) SKY130 comparator, (3) SKY130 ladder and flash, (4) SG13G2,
-(5) modulator model, (6) hand-over views.
+check, (2) SKY130 comparator, (2a) the comparator against real loads and
+the flash schematic, (3) SKY130 ladder and flash, (4) SG13G2, (5)
+modulator model, (6) hand-over views.
 
 2 Findings of the first review
 ==============================
@@ -48,9 +49,9 @@ The table below holds the fourteen findings of the first review.
        decision bench bisects with a neutral history, then applies ±1 mV
        after an opposite full-scale decision.
      - Part 2: the settling check of ``make sizing`` at comparators 1, 8
-       and 15 at every corner, and the decision bench at every corner in
-       ``signoff run``. The decision bench failed at ss_hot while the
-       residue was 0.95 mV, and passes since the sizing settles.
+       and 15 at every corner, now clocked and with 50 fF on each output
+       (C2), and the decision bench at every corner in ``signoff run``
+       and with 50 fF in ``make loaded``.
    * - R3
      - high
      - At ss, 1.62 V and -40 °C a gate-driven PMOS load needs its gate
@@ -68,8 +69,10 @@ The table below holds the fourteen findings of the first review.
      - Input ramps over 5 ns from the falling edge. ``tap_mv`` is judged
        from 1 ns before to 15 ns after each rising edge; ``input_mv`` is
        printed apart.
-     - Part 3: the kickback bench, its measurement compared once with Q/C
-       and the time constant of an RC ladder.
+     - Part 2a: the kickback bench (``benches/kickback.sp``) on the
+       schematic flash in ``signoff run`` and ``make loaded``;
+       ``tests/test_kickback.py`` compares its measure with Q/C and the
+       time constant of an RC ladder, inside a window and 2 ns before one.
    * - R5
      - high
      - Extracted flash benches at five corners, two kits and the faults
@@ -84,19 +87,20 @@ The table below holds the fourteen findings of the first review.
      - With σ = 5.5 mV the mean ± 3σ of 40 samples exceeds 20 mV in about
        7% of seeds, about a quarter over four offset rows.
      - σ at most 4.8 mV with at most 1 mV systematic.
-     - Part 2: the offset bench at tt and ss_cold in ``signoff run``, on
-       the schematic until the layout exists; the offset sigma check of
-       ``make sizing``; ``make offset-mc`` for more samples.
+     - Part 2: the offset bench at tt, ss_hot and ff_hot in ``signoff
+       run``, on the schematic until the layout exists; the offset sigma
+       check of ``make sizing``; ``make offset-mc`` for more samples.
    * - R7
      - medium
      - Offset judged at tt only misses ss_cold, where the low pair starves
        at the top references and the latch offset reaches the input
        through only 10 dB of gain.
-     - Offset rows sample mismatch at tt and ss_cold. The sizing code
-       refers the latch offset through the lowest gain over corners.
-     - Part 2: the offset rows at ss_cold in every sign-off run, and the
-       offset sigma check of ``make sizing``, which refers the latch
-       through the lowest gain over corners.
+     - Offset rows sample mismatch at tt, ss_hot and ff_hot, where the
+       schematic's spread was widest. The sizing code refers the latch
+       offset through the lowest gain over corners.
+     - Part 2: the offset rows at ss_hot and ff_hot in every sign-off
+       run, and the offset sigma check of ``make sizing``, which refers
+       the latch through the lowest gain over corners.
    * - R8
      - medium
      - On SG13G2 an output common mode of 0.80 V leaves 0.13 V across
@@ -159,10 +163,9 @@ The table below holds the fourteen findings of the first review.
 3 Cases of the second review
 ============================
 
-A second reading of the plan gave the two cases below. Both hold for the
-plan as written. The decision bench is built with the rule of S2. The
-kickback bench does not exist yet, so the rule of S1 is carried in the
-reason of its row in ``signoff/pending``.
+A second reading of the plan gave the two cases below. Both held for the
+plan as written. The decision bench is built with the rule of S2 and the
+kickback bench with the rule of S1.
 
 .. list-table::
    :header-rows: 1
@@ -183,7 +186,10 @@ reason of its row in ``signoff/pending``.
      - The kickback bench also settles the input at +0.5 and -0.5 LSB
        before rising edges, keeps the full-scale cycles, and reports the
        worst tap over all of them.
-     - Part 3: the kickback bench (row ``lisfa:bench:kickback``).
+     - Part 2a: ``benches/kickback.sp`` settles the input at +0.5, -0.5
+       and both full-scale ends before its sixteen rising edges, with
+       every step between these levels; ``tests/test_kickback.py`` reads
+       the sequence back from the deck's own transient.
    * - S2
      - medium
      - Near balance both StrongARM outputs fall together, so the NAND
@@ -197,3 +203,140 @@ reason of its row in ``signoff/pending``.
        outputs at the end of the period; ``tests/test_benches.py`` runs
        it on a behavioural comparator with such a pulse, correct and
        wrong.
+
+4 Cases of the comparator review
+================================
+
+A review of the first SKY130 comparator, with simulations at the five
+locked corners, gave the three cases below. Each is a run of the project
+now, and ``doc/comparator_sky130.rst`` Section 8 gives their figures on
+the first comparator and on the present one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - C1
+     - high
+     - The StrongARM pulls both preamplifier outputs down at the rising
+       edge and up at reset, and the input devices couple this onto the
+       taps; all fifteen comparators kick the same way. The kickback
+       bench on the first comparator gave 17.5 to 31.5 mV with no added
+       load and 7.6 to 13.4 mV with 50 fF per output.
+     - Low-threshold PMOS switches cut the StrongARM gates off the
+       preamplifier from the rising edge until after the reset, so its
+       kick stays on the held gates.
+     - ``benches/kickback.sp`` in ``signoff run`` (kickback/schematic)
+       and in ``make loaded`` with no load and with 50 fF, against 5 mV
+       at every corner: 2.31 mV at worst.
+   * - C2
+     - high
+     - With 50 fF on each preamplifier output the first comparator
+       settled with about 65 kΩ times its load, and the residue of a
+       full-scale history exceeded the 1 mV overdrive: the decision bench
+       gave wrong decisions at every corner, the settling residue was 3.4
+       to 10.6 mV.
+     - The outputs are shorted from the falling edge until the input
+       ramp has ended, so every decision starts from the same state; the
+       sizing's settling check runs clocked with 50 fF.
+     - The settling check of ``make sizing`` with 50 fF (0.014 mV at
+       worst) and the decision bench with 50 fF in ``make loaded`` against
+       5 ns (1.37 ns at worst).
+   * - C3
+     - medium
+     - At a full-scale input the clamps (threshold 0.84 V with body
+       effect) did not hold the swing: the output common mode fell to
+       1.016 V at ss_cold, both sinks turned off, a load and two input
+       devices went into triode.
+     - Low-threshold NMOS diodes of four 4/0.5 µm units across the
+       outputs and wider load units; the sizing checks the full-scale
+       operating point.
+     - The full-scale check of ``make sizing`` at comparators 1 and 15.
+       The common mode stays in its window at every corner, but an input
+       device is in triode by 35 mV at ss_hot: listed miss
+       ``lisfa:check:sizing_full_scale``.
+
+5 Review of the redesign
+========================
+
+The redesign for C1 to C3 was reviewed by a reviewer who had no part in
+it and got only the requirements and the change, with simulations of the
+schematic at tt, ss_cold and ff_hot on a bench of its own. The rows below
+give its findings, what was changed, and the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - V1
+     - high
+     - When LATCH rises the held StrongARM gates fall from 1.15 to 1.51 V
+       to 0.61 to 0.72 V and keep 15 to 36% of the sampled difference; a
+       1 mV decision at ss_cold took 5.06 ns.
+     - 2/1 µm gate capacitors on GP and GN.
+     - The decision bench with 50 fF in ``make loaded``: 1.37 ns at
+       ss_cold.
+   * - V2
+     - high
+     - The equalising clears the difference but not the common mode: at
+       the edge of a 1 mV decision after a full-scale cycle the output
+       common mode was 1.331 V (comparator 1) and 0.949 V (comparator 15)
+       at ss_cold against VCMO 1.115 V, and 0.984 V during full scale.
+     - Not changed. The clamps were widened (C3); the common mode at the
+       decision edge is not reset.
+     - Open. The full-scale check of ``make sizing`` covers the held
+       state (listed miss); the decision bench after an opposite
+       full-scale input is correct at every corner. A scratch run, not
+       committed, bisected the threshold with 50 fF after a full-scale
+       input of either sign and after a neutral one, at tt, ss_cold,
+       ss_hot and ff_hot, at mid scale and at the top pair: the history
+       moved it by 0.27 mV at most (ff_hot, mid scale), where the review
+       of the first comparator saw -7.3 and +2.1 mV at ss_hot (C2). No
+       committed check reads the common mode at the decision edge.
+   * - V3
+     - high
+     - No mismatch run had been made since the change; extra capacitance
+       on XN moved the threshold by several millivolts.
+     - None needed if the rows hold.
+     - The offset rows at tt, ss_hot and ff_hot in ``signoff run``: 3σ
+       bounds within -13.07 and 12.64 mV, sigma 3.6 to 4.3 mV
+       (``doc/comparator_sky130.rst`` Section 7).
+   * - V4
+     - medium
+     - EQUALIZEB stayed low 10.8 ns at ss_cold, leaving 9.2 ns of
+       tracking.
+     - The delay resistor was cut from 40 to 32 µm: 6.4 to 9.4 ns.
+     - ``tests/test_clock.py`` at every corner: equalising ends between
+       5.5 and 10 ns after the falling edge.
+   * - V5
+     - medium
+     - ISOLATE led LATCH by 117 ps at ff_hot and trailed it by 76 ps on
+       the falling edge, before any wiring; the first inverter drove
+       about 19 µm of gate.
+     - Two more stages before LATCH, ISOLATE released from the eleventh
+       stage, a first inverter three times larger: at least 183 ps and
+       124 ps.
+     - ``tests/test_clock.py`` at every corner, 100 ps each way. The
+       extracted clock lines wait for the flash layout.
+   * - V6
+     - low
+     - The isolation switch is 164 kΩ at 0.8 V at ss_cold; only low
+       full-scale outputs lag.
+     - None.
+     - The decision bench at every corner.
+   * - V7
+     - low
+     - The reviewer's flash power was 0.877 mW at ff_hot against 1.0 mW.
+     - None yet.
+     - The power check of ``make sizing`` (0.891 mW); the fft bench's
+       ``power_mw`` when it exists.

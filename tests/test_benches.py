@@ -9,17 +9,24 @@ import pytest
 
 from lisfa import netlist
 from lisfa.kits import get_kit
-from lisfa.quantizer import bias, comparator, maps
+from lisfa.quantizer import bias, clock, comparator, maps
 from lisfa.quantizer.harness import run
 
 PORTS = " ".join(comparator.PORTS)
 STEP  = 2 * 0.0875 / 2 ** 12     # final bisection step, V
 
-# Dummy bias for the behavioural comparators, which ignore it
+# Dummy bias and clock for the behavioural comparators, which ignore
+# the bias; LATCH follows CLK without delay
 BIAS = """
-.subckt lisfa_bias IBIAS VBP VDD VSS
+.subckt lisfa_bias IBIAS VBP VCMO VDD VSS
 rbias IBIAS VSS 10k
 rload VBP VSS 1meg
+rcmo VCMO VSS 1meg
+.ends
+.subckt lisfa_clock CLK LATCH ISOLATE EQUALIZEB VDD VSS
+blatch LATCH VSS v = v(clk)
+risolate ISOLATE VSS 1meg
+requalize EQUALIZEB VDD 1meg
 .ends
 """
 
@@ -70,7 +77,8 @@ def sized(offset_mv=0.0, split=False):
         text, found = re.subn(pattern, rf"\g<1>{shifted}\g<2>", text)
         assert found == 1
         text = text.replace(".ENDS", f"v{device} {sense} {value}m\n.ENDS", 1)
-    return text + netlist.write(bias.netlist("lisfa_bias", counts), units, kit)
+    return (text + netlist.write(bias.netlist("lisfa_bias", counts), units, kit)
+            + netlist.write(clock.netlist("lisfa_clock"), units, kit))
 
 
 # ── offset bench ──────────────────────────────────────────────

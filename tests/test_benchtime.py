@@ -29,7 +29,17 @@ def test_times_by_corner(tmp_path):
     assert found["offset"]["ss_cold"] == pytest.approx([3.0])
     lines = benchtime.report(found)
     assert any(line.split()[:3] == ["offset", "tt", "2"] and "3.00" in line for line in lines)
-    assert any("0.15 core-minutes, share 4.0" in line for line in lines)
+    assert any("0.15 core-minutes, share 6.0" in line for line in lines)
+
+
+def test_longest_run(tmp_path):
+    run_folder(tmp_path, "offset", "tt_sample_1", 2.0)
+    run_folder(tmp_path, "offset", "tt_sample_2", 5.0)
+    run_folder(tmp_path, "offset", "ss_cold_sample_1", 7.0)
+    run_folder(tmp_path, "offset", "ss_cold_sample_2", 3.0)
+    longest = {line.split()[1]: line.split()[4] for line in benchtime.report(benchtime.runs(tmp_path))[1:]}
+    assert longest["tt"] == "5.00"
+    assert longest["ss_cold"] == "7.00"
 
 
 def test_missing_folder(tmp_path, capsys):

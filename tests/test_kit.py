@@ -2,6 +2,8 @@
 # test_kit.py   SKY130 layer map, rules and device map
 # ──────────────────────────────────────────────────────────────
 
+from pathlib import Path
+
 import pytest
 
 from lisfa.errors import GeneratorError
@@ -113,3 +115,35 @@ def test_drawing_choices_meet_rules(sky130):
         "spine spacing":          at_least(SPINE_PITCH - k.SD_METAL, r["met1_spacing"]),
     }
     assert [name for name, held in checks.items() if not held] == []
+
+
+# ── low-threshold devices and corner files ────────────────────
+
+def test_low_threshold_kinds(sky130):
+    assert sky130.spice_model(sky130.Unit("pmos_lvt", 0.42, 0.35)) == "sky130_fd_pr__pfet_01v8_lvt"
+    assert sky130.spice_model(sky130.Unit("nmos_lvt", 1.0, 0.15)) == "sky130_fd_pr__nfet_01v8_lvt"
+    with pytest.raises(GeneratorError, match="below the sky130 minimum of 0.35 um for pmos_lvt"):
+        sky130.check_unit(sky130.Unit("pmos_lvt", 0.42, 0.34))
+
+
+def test_row_drawing_refuses_low_threshold(sky130):
+    import klayout.db as kdb
+    from lisfa.layout.geometry import Painter
+    layout = kdb.Layout()
+    painter = Painter(layout.create_cell("lisfa_test"), sky130.read_layer_map())
+    with pytest.raises(GeneratorError, match="no pmos_lvt yet"):
+        sky130.draw_mos_row(painter, sky130.Unit("pmos_lvt", 1.0, 0.35), 0, 0, ["top"])
+
+
+@pytest.mark.parametrize("process, res, cap, parts", [
+    ("ss", "high", "high", ["parameters_fet_ss", "parameters_res_high", "rescap/res_high__cap_high.spice"]),
+    ("ff", "low", "low", ["parameters_fet_ff", "parameters_cap_low", "rescap/res_low__cap_low__lin.spice"]),
+    ("tt", "typical", "typical", ["parameters_res_nom", "rescap/res_typical__cap_typical.spice"]),
+])
+def test_corner_library(sky130, process, res, cap, parts):
+    text = sky130.corner_library(process, res, cap)
+    assert all(part in text for part in parts)
+    assert ".param MC_MM_SWITCH=0" in text
+    for line in text.splitlines():
+        if line.startswith(".include"):
+            assert Path(line.split()[1]).is_file(), line

@@ -12,14 +12,29 @@ from lisfa.errors import GeneratorError
 from lisfa.netlist import hdl, spice
 
 
+def table(circuit):
+    """Devices of a parsed subcircuit, sizes as numbers."""
+    rows = {}
+    for instance, (model, nodes, params) in circuit["devices"].items():
+        sizes = tuple(float(params[key]) if key in params else None for key in ("w", "l", "nf", "mult", "m"))
+        rows[instance] = (model, tuple(nodes), sizes)
+    return rows
+
+
 def devices(text):
     """Ports and the devices of the one subcircuit, sizes as numbers."""
     (name, circuit), = spice.parse(text).items()
-    table = {}
-    for instance, (model, nodes, params) in circuit["devices"].items():
-        sizes = tuple(float(params[key]) if key in params else None for key in ("w", "l", "nf", "mult", "m"))
-        table[instance] = (model, tuple(nodes), sizes)
-    return name, circuit["ports"], table
+    return name, circuit["ports"], table(circuit)
+
+
+def subcircuits(text):
+    """Ports and devices of every subcircuit, by name."""
+    return {name: (circuit["ports"], table(circuit)) for name, circuit in spice.parse(text).items()}
+
+
+def order(text):
+    """Subcircuit names in the order written."""
+    return [line.split()[1] for line in text.splitlines() if line.upper().startswith(".SUBCKT")]
 
 
 @pytest.mark.parametrize("name", sorted(TEST_CELLS))
@@ -79,7 +94,7 @@ def test_unknown_role(sky130):
         spice.write(circuit, sky130.DEVICE_MAP, sky130)
 
 
-@pytest.mark.parametrize("name", ["lisfa_comparator", "lisfa_bias"])
+@pytest.mark.parametrize("name", ["lisfa_comparator", "lisfa_bias", "lisfa_clock"])
 def test_quantizer_paths_agree(name):
     from lisfa.build import SCHEMATICS
     from lisfa.kits import get_kit
@@ -90,3 +105,91 @@ def test_quantizer_paths_agree(name):
     through_hdl21 = devices(hdl.write(circuit, units, kit))
     assert through_hdl21 == devices(spice.write(circuit, units, kit))
     assert all(sizes[3] == sizes[4] for _, _, sizes in through_hdl21[2].values() if sizes[3] is not None)
+
+
+# ── hierarchy ─────────────────────────────────────────────────
+
+def inverter_chain():
+    """A buffer of two inverters, and a top with the buffer, a third
+    inverter and a resistor."""
+    from lisfa.netlist.circuit import Circuit
+    inverter = Circuit("lisfa_test_inverter", ["A", "Y", "VDD", "VSS"])
+    inverter.add("n", "test_latch_nmos", "Y", "A", "VSS", "VSS", count=2)
+    inverter.add("p", "test_latch_pmos", "Y", "A", "VDD", "VDD", count=3)
+    buffer = Circuit("lisfa_test_buffer", ["A", "Y", "VDD", "VSS"])
+    buffer.instance("first", inverter, "A", "M", "VDD", "VSS")
+    buffer.instance("second", inverter, "M", "Y", "VDD", "VSS")
+    top = Circuit("lisfa_test_top", ["IN", "OUT", "VDD", "VSS"])
+    top.add("load", "ladder_segment", "OUT", "VSS", "VSS")
+    top.instance("buffer", buffer, "IN", "X", "VDD", "VSS")
+    top.instance("last", inverter, "X", "OUT", "VDD", "VSS")
+    return top
+
+
+@pytest.mark.parametrize("writer", [hdl.write, spice.write], ids=["hdl21", "plain"])
+def test_children_once_before_parents(sky130, writer):
+    text = writer(inverter_chain(), sky130.DEVICE_MAP, sky130)
+    assert order(text) == ["lisfa_test_inverter", "lisfa_test_buffer", "lisfa_test_top"]
+
+
+@pytest.mark.parametrize("writer", [hdl.write, spice.write], ids=["hdl21", "plain"])
+def test_instance_lines_parse(sky130, writer):
+    parsed = spice.parse(writer(inverter_chain(), sky130.DEVICE_MAP, sky130))
+    top = parsed["lisfa_test_top"]["devices"]
+    assert top["xbuffer"] == ("lisfa_test_buffer", ["IN", "X", "VDD", "VSS"], {})
+    assert top["xlast"] == ("lisfa_test_inverter", ["X", "OUT", "VDD", "VSS"], {})
+    assert top["xload"][0] == "sky130_fd_pr__res_high_po_2p85"
+    assert parsed["lisfa_test_buffer"]["devices"]["xsecond"] == ("lisfa_test_inverter", ["M", "Y", "VDD", "VSS"], {})
+
+
+def test_hierarchy_paths_agree(sky130):
+    top = inverter_chain()
+    through_hdl21 = subcircuits(hdl.write(top, sky130.DEVICE_MAP, sky130))
+    assert through_hdl21 == subcircuits(spice.write(top, sky130.DEVICE_MAP, sky130))
+    assert through_hdl21["lisfa_test_inverter"][1]["xp"][2][3:] == (3.0, 3.0)
+
+
+def test_hierarchy_fallback_without_hdl21(sky130, monkeypatch):
+    monkeypatch.setitem(sys.modules, "hdl21", None)
+    monkeypatch.delitem(sys.modules, "lisfa.netlist.hdl")
+    text = netlist.write(inverter_chain(), sky130.DEVICE_MAP, sky130)
+    assert "vlsirtools" not in text
+    assert subcircuits(text) == subcircuits(spice.write(inverter_chain(), sky130.DEVICE_MAP, sky130))
+
+
+def test_instance_node_count():
+    from lisfa.netlist.circuit import Circuit
+    child = Circuit("lisfa_test_child", ["A", "B", "C"])
+    parent = Circuit("lisfa_test_parent", ["A", "B"])
+    with pytest.raises(GeneratorError, match=r"instance child of lisfa_test_child in lisfa_test_parent has 2 "
+                                             r"nodes; lisfa_test_child has 3 ports \(A B C\)"):
+        parent.instance("child", child, "A", "B")
+    assert parent.instances == []
+
+
+def test_instance_needs_a_circuit():
+    from lisfa.netlist.circuit import Circuit
+    parent = Circuit("lisfa_test_parent", ["A"])
+    with pytest.raises(GeneratorError, match="not a circuit"):
+        parent.instance("child", "lisfa_test_child", "A")
+
+
+def test_instance_name_clashes_with_a_device():
+    from lisfa.netlist.circuit import Circuit
+    child = Circuit("lisfa_test_child", ["A"])
+    parent = Circuit("lisfa_test_parent", ["A", "B"])
+    parent.add("m0", "test_pair_nmos", "A", "B", "A", "B")
+    with pytest.raises(GeneratorError, match="m0 used twice"):
+        parent.instance("m0", child, "A")
+
+
+def test_two_subcircuits_of_one_name(sky130):
+    from lisfa.netlist.circuit import Circuit
+    first = Circuit("lisfa_test_child", ["A", "B"])
+    first.add("r0", "ladder_segment", "A", "B", "B")
+    second = Circuit("lisfa_test_child", ["A", "B"])
+    parent = Circuit("lisfa_test_parent", ["A", "B"])
+    parent.instance("one", first, "A", "B")
+    parent.instance("two", second, "A", "B")
+    with pytest.raises(GeneratorError, match="two different subcircuits are named lisfa_test_child"):
+        spice.write(parent, sky130.DEVICE_MAP, sky130)

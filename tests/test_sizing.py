@@ -18,11 +18,18 @@ def values(**changes):
     """One comparator's results: every device saturated by 0.2 V, a gain
     of GAIN, settled, at 1.2 V common mode and 20 uA."""
     result = {"output_p": 1.2, "output_n": 1.2, "static": 20e-6, "gain_plus": GAIN * 0.5e-3,
-              "gain_minus": -GAIN * 0.5e-3, "settle_from_high": 0.0, "settle_from_low": 0.0}
+              "gain_minus": -GAIN * 0.5e-3, "settle_from_high": 0.0, "settle_from_low": 0.0, "vcmo": 1.2}
     for name in sizing.SATURATED + sizing.BIAS_SATURATED:
         result[f"vds:{name}"] = 0.4
         result[f"vdsat:{name}"] = 0.2
         result[f"gm:{name}"] = 50e-6
+        result[f"id:{name}"] = 4e-6
+    for label in ("high", "low"):
+        result[f"full_{label}_p"] = result[f"full_{label}_n"] = 1.2
+        for name in sizing.SIGNAL:
+            result[f"full_{label}_vds:{name}"] = 0.4
+            result[f"full_{label}_vdsat:{name}"] = 0.2
+            result[f"full_{label}_id:{name}"] = 4e-6
     result.update(changes)
     return result
 
@@ -60,6 +67,55 @@ def test_common_mode_window(level, passed):
     assert sizing.check_common_mode(results({"output_p": level, "output_n": level})).passed is passed
 
 
+@pytest.mark.parametrize("level, passed", [(1.051, True), (1.049, False), (1.419, True), (1.421, False)])
+def test_full_scale_window(level, passed):
+    finding = sizing.check_full_scale(results({"full_low_p": level, "full_low_n": level}))
+    assert finding.passed is passed
+    assert "comparator 1 at full scale low" in finding.text or passed
+
+
+@pytest.mark.parametrize("margin, passed", [(0.051, True), (0.049, False)])
+def test_full_scale_saturation(margin, passed):
+    finding = sizing.check_full_scale(results({"full_high_vds:load_n": 0.2 + margin}))
+    assert finding.passed is passed
+    assert "load_n" in finding.text and "comparator 1" in finding.text
+
+
+def test_full_scale_device_that_is_off():
+    # a tenth of its current at the threshold or less carries no signal
+    off = results({"full_high_vds:input_vinp": 0.0, "full_high_id:input_vinp": 0.39e-6})
+    on = results({"full_high_vds:input_vinp": 0.0, "full_high_id:input_vinp": 0.41e-6})
+    assert sizing.check_full_scale(off).passed is True
+    assert sizing.check_full_scale(on).passed is False
+
+
+@pytest.mark.parametrize("first, second", [(0.30, 0.06), (0.06, 0.30)])
+def test_full_scale_picks_the_least(first, second):
+    found = {"tt": {1: values(**{"full_low_vds:sink_p": 0.2 + first}),
+                    15: values(**{"full_low_vds:sink_p": 0.2 + second})}}
+    finding = sizing.check_full_scale(found)
+    assert f"comparator {1 if first < second else 15}" in finding.text
+    assert "60 mV" in finding.text
+
+
+def test_full_scale_without_results():
+    plain = {key: value for key, value in values().items() if not key.startswith("full_")}
+    with pytest.raises(sizing.SizingError, match="no full-scale results"):
+        sizing.check_full_scale({"tt": {1: plain}})
+
+
+@pytest.mark.parametrize("level, passed", [(1.101, True), (1.099, False), (1.369, True), (1.371, False)])
+def test_vcmo_spare(level, passed):
+    assert sizing.check_vcmo(results({"vcmo": level})).passed is passed
+
+
+@pytest.mark.parametrize("first, second", [(1.30, 1.12), (1.12, 1.30)])
+def test_vcmo_picks_the_nearest_edge(first, second):
+    found = {"ss_cold": {1: values(vcmo=1.12)}, "ff_hot": {1: values(vcmo=1.30)}}
+    found = {"a": {1: values(vcmo=first)}, "b": {1: values(vcmo=second)}}
+    assert "1.120 V" in sizing.check_vcmo(found).text
+
+
 @pytest.mark.parametrize("offset, passed", [(0.99e-3, True), (1.01e-3, False)])
 def test_systematic_limit(offset, passed):
     finding = sizing.check_systematic(results({"output_p": 1.2 + GAIN * offset}))
@@ -72,23 +128,26 @@ def test_static_limit(current, passed):
 
 
 def test_power_sum_by_hand():
-    # 15 x 20 uA x 1.98 V, 0.49 V^2 over 7 kohm, 16 uA x 1.98 V, 650 fF x 1.98^2 x 25 MHz
-    total = sizing.power(20e-6, 1.98, 6e-6, 7000.0)
-    hand = 15 * 20e-6 * 1.98 + 0.49 / 7000 + 16e-6 * 1.98 + 650e-15 * 1.98 ** 2 * 25e6
+    # 15 x 20 uA x 1.98 V, 0.49 V^2 over 7 kohm, 16 uA x 1.98 V,
+    # 1.98^2 V^2 over a 400 kohm divider, 650 fF x 1.98^2 x 25 MHz
+    total = sizing.power(20e-6, 1.98, 6e-6, 7000.0, 400e3)
+    hand = 15 * 20e-6 * 1.98 + 0.49 / 7000 + 16e-6 * 1.98 + 1.98 ** 2 / 400e3 + 650e-15 * 1.98 ** 2 * 25e6
     assert total == pytest.approx(hand)
-    assert total == pytest.approx(0.7594e-3, rel=1e-3)
+    assert total == pytest.approx(0.7692e-3, rel=1e-3)
 
 
 @pytest.mark.parametrize("static, passed", [(24.9e-6, True), (25.1e-6, False)])
 def test_power_limit(sky130, static, passed):
     # the limit set to the sum at 25 uA a comparator
     corners = [sizing.tables.Corner("ff_hot", "ff", 1.98, 125)]
-    counts = maps.read("sky130")[1]
+    units, counts = maps.read("sky130")
     body, heads, _ = sizing.ladder_hand(sky130.DEVICE_MAP["ladder_segment"])
     ladder = 16 * (body * sizing.RESISTOR_LOW / 325.0 + heads)
-    limit = sizing.power(25e-6, 1.98, counts["bias_mirror"] * 2e-6, ladder)
+    body, heads, _ = sizing.ladder_hand(units["divider"])
+    divider = 19 * (body * sizing.RESISTOR_LOW / 325.0 + heads)
+    limit = sizing.power(25e-6, 1.98, counts["bias_mirror"] * 2e-6, ladder, divider)
     found = {"ff_hot": {1: values(static=static)}}
-    assert sizing.check_power(found, corners, sky130, counts, limit).passed is passed
+    assert sizing.check_power(found, corners, sky130, units, counts, limit).passed is passed
 
 
 # ── the worst entry, whichever order ──────────────────────────
@@ -142,9 +201,9 @@ def test_missing_kit_models(sky130, monkeypatch, tmp_path):
         sigma_vth(sky130.Unit("nmos", 2.0, 2.0))
 
 
-@pytest.mark.parametrize("limit, passed", [(5.6e-3, True), (5.5e-3, False)])
+@pytest.mark.parametrize("limit, passed", [(4.32e-3, True), (4.30e-3, False)])
 def test_offset_limit(monkeypatch, limit, passed):
-    # equal transconductances everywhere give 5.53 mV
+    # equal transconductances everywhere give 4.31 mV
     units, counts = maps.read("sky130")
     monkeypatch.setattr(sizing, "SIGMA_MAX", limit)
     finding = sizing.check_offset(results(), units, counts)
@@ -179,7 +238,10 @@ def test_comparator_polarity():
     assert circuit.ports == comparator.PORTS
     assert devices["input_vinp"].d == "OUTN" and devices["input_vinn"].d == "OUTP"
     assert devices["input_refp"].d == "OUTP" and devices["input_refn"].d == "OUTN"
-    assert devices["latch_input_p"].g == "OUTP" and devices["latch_cross_np"].d == "XN"
+    assert devices["isolate_p"].nodes[:3] == ("OUTP", "ISOLATE", "GP")
+    assert devices["isolate_n"].nodes[:3] == ("OUTN", "ISOLATE", "GN")
+    assert devices["latch_input_p"].g == "GP" and devices["latch_cross_np"].d == "XN"
+    assert devices["equalize"].nodes[:3] == ("OUTP", "EQUALIZEB", "OUTN")
     assert devices["nand_out_na"].g == "SN" and devices["buffer_bn_n"].d == "SN"
     assert devices["input_vinp"].count == counts["input_vinp"]
 

@@ -55,6 +55,8 @@ def test_five_corners():
     corners = tables.read_corners()
     assert [corner.name for corner in corners] == ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
     assert [corner.process for corner in corners] == ["tt", "ss", "ss", "ff", "ff"]
+    assert [(corner.res, corner.cap) for corner in corners] == [("typical", "typical")] + [("high", "high")] * 2 \
+        + [("low", "low")] * 2
 
 
 @pytest.mark.parametrize("kind", ["nfet", "pfet"])
@@ -202,6 +204,7 @@ def test_between_points():
     ("vdd     = 1.80", "vdd     = 0.20",  "vdd 0.2"),
     ('name    = "ss_hot"', 'name    = "tt"', "names corner tt twice"),
     ("[[corner]]", "[[corners]]",         "lists no"),
+    ('res     = "high"', 'res     = "nominal"', "res 'nominal'"),
 ])
 def test_faulty_limits(tmp_path, old, new, words):
     limits = tmp_path / "limits.toml"

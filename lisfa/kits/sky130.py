@@ -50,6 +50,26 @@ def model_library():
     return kit_root() / "libs.tech" / "combined" / "sky130.lib.spice"
 
 
+def corner_library(process, res="typical", cap="typical", mismatch=False):
+    """The kit's model files for a process corner with its resistor and
+    capacitor corners, as the sign-off runs include them; the plain
+    .lib sections of the kit keep res and cap typical."""
+    folder = model_library().parent
+    nominal = {"typical": "nom", "high": "high", "low": "low"}
+    lines = [f".param MC_MM_SWITCH={1 if mismatch else 0}", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1",
+             f".include {folder}/continuous/parameters_fet_{process}.spice",
+             f".include {folder}/continuous/parameters_res_{nominal[res]}.spice",
+             f".include {folder}/continuous/parameters_cap_{nominal[cap]}.spice"]
+    lines += [f".include {folder}/continuous/models_{part}.spice"
+              for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    lines += [f".include {folder}/corners/{process}.spice",
+              f".include {folder}/corners/{process}/specialized_cells.spice",
+              f".include {folder}/rescap/res_{res}__cap_{cap}.spice",
+              f".include {folder}/rescap/res_{res}__cap_{cap}__lin.spice"]
+    return "\n".join(lines)
+
+
 def read_layer_map(path=None):
     """Layer and datatype of each name used here, from the kit's .lyp."""
     path = Path(path) if path else layer_file()
@@ -138,9 +158,15 @@ class Unit:
 
 
 MODELS = {
-    "nmos": {"spice": "sky130_fd_pr__nfet_01v8", "hdl21": "NMOS_1p8V_STD", "implant": "nsdm"},
-    "pmos": {"spice": "sky130_fd_pr__pfet_01v8", "hdl21": "PMOS_1p8V_STD", "implant": "psdm"},
+    "nmos":     {"spice": "sky130_fd_pr__nfet_01v8",     "hdl21": "NMOS_1p8V_STD", "implant": "nsdm", "min_l": 0.15},
+    "pmos":     {"spice": "sky130_fd_pr__pfet_01v8",     "hdl21": "PMOS_1p8V_STD", "implant": "psdm", "min_l": 0.15},
+    "nmos_lvt": {"spice": "sky130_fd_pr__nfet_01v8_lvt", "hdl21": "NMOS_1p8V_LOW", "implant": "nsdm", "min_l": 0.15},
+    "pmos_lvt": {"spice": "sky130_fd_pr__pfet_01v8_lvt", "hdl21": "PMOS_1p8V_LOW", "implant": "psdm", "min_l": 0.35},
 }
+
+# Kinds that the row drawing can place; the low-threshold kinds need
+# the lvtn marker, which it does not draw yet
+DRAWN = ("nmos", "pmos")
 
 # res_high_po comes in these body widths only, one model each
 RESISTOR_WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
@@ -186,8 +212,9 @@ def check_unit(unit):
         raise GeneratorError(f"sky130 has no device kind {unit.kind!r}")
     if unit.w < RULES["min_w"] - 1e-9:
         raise GeneratorError(f"width {unit.w} um is below the sky130 minimum of {RULES['min_w']} um (min_w)")
-    if unit.l < RULES["min_l"] - 1e-9:
-        raise GeneratorError(f"length {unit.l} um is below the sky130 minimum of {RULES['min_l']} um (min_l)")
+    least = max(RULES["min_l"], MODELS[unit.kind]["min_l"])
+    if unit.l < least - 1e-9:
+        raise GeneratorError(f"length {unit.l} um is below the sky130 minimum of {least} um for {unit.kind} (min_l)")
     for value, name in ((unit.w, "width"), (unit.l, "length")):
         if abs(round(value * 200) - value * 200) > 1e-6:
             raise GeneratorError(f"{name} {value} um is off the 5 nm grid")
@@ -254,6 +281,8 @@ def draw_mos_row(painter, unit, x0, y0, pads, contacts=None):
     leaves the node between two stacked gates bare. Returns the geometry
     for routing."""
     check_unit(unit)
+    if unit.kind not in DRAWN:
+        raise GeneratorError(f"the row drawing has no {unit.kind} yet")
     r = RULES
     fingers = len(pads)
     if fingers < 1:

@@ -8,7 +8,7 @@ from decimal import Decimal
 import hdl21 as h
 
 from lisfa.errors import GeneratorError
-from lisfa.netlist.circuit import resolve
+from lisfa.netlist.circuit import hierarchy, resolve
 
 COMPILERS = {"sky130": "sky130_hdl21"}
 
@@ -18,8 +18,9 @@ def size(value):
     return h.Prefixed(number=Decimal(f"{value:.6g}"))
 
 
-def module(circuit, device_map, kit):
-    """Generic hdl21 module of a circuit, still kit-neutral."""
+def module(circuit, device_map, kit, children=None):
+    """Generic hdl21 module of a circuit, still kit-neutral. children
+    holds the modules of its subcircuits by name."""
     top = h.Module(name=circuit.name)
     for port in circuit.ports:
         top.add(h.Port(name=port))
@@ -38,11 +39,16 @@ def module(circuit, device_map, kit):
             r0, r1, body = map(net, device.nodes)
             top.add(call(p=r0, n=r1, b=body), name=device.name)
             continue
-        kind = h.MosType.NMOS if unit.kind == "nmos" else h.MosType.PMOS
+        kind = h.MosType.NMOS if unit.kind.startswith("nmos") else h.MosType.PMOS
         params = h.MosParams(w=size(unit.w), l=size(unit.l), nf=1, mult=device.count, tp=kind,
                              model=kit.hdl21_model(unit))
         d, g, s, b = map(net, device.nodes)
         top.add(h.Mos(params)(d=d, g=g, s=s, b=b), name=device.name)
+
+    for instance in circuit.instances:
+        child = children[instance.of.name]
+        connections = dict(zip(instance.of.ports, map(net, instance.nodes)))
+        top.add(child(**connections), name=instance.name)
     return top
 
 
@@ -60,9 +66,13 @@ def write(circuit, device_map, kit):
     if kit.NAME not in COMPILERS:
         raise GeneratorError(f"no hdl21 compiler for kit {kit.NAME}")
     compiler = __import__(COMPILERS[kit.NAME])
-    top = module(circuit, device_map, kit)
+    modules = {}
+    for each in hierarchy(circuit):
+        modules[each.name] = module(each, device_map, kit, modules)
+    top = modules[circuit.name]
     compiler.compile(top)
-    multiply(top, kit, {device.name: unit for device, unit in resolve(circuit, device_map, kit)})
+    for each in hierarchy(circuit):
+        multiply(modules[each.name], kit, {device.name: unit for device, unit in resolve(each, device_map, kit)})
     buffer = io.StringIO()
     h.netlist(top, buffer, fmt="spice")
     return buffer.getvalue()

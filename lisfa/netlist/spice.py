@@ -5,15 +5,15 @@
 import re
 
 from lisfa.errors import GeneratorError
-from lisfa.netlist.circuit import resolve
+from lisfa.netlist.circuit import hierarchy, resolve
 
 
 def number(value):
     return f"{value:.6g}"
 
 
-def write(circuit, device_map, kit):
-    """Subcircuit text without hdl21, one line per unit device."""
+def subcircuit(circuit, device_map, kit):
+    """One subcircuit, one line per unit device or instance."""
     lines = [f".SUBCKT {circuit.name}", "+ " + " ".join(circuit.ports), ""]
     for device, unit in resolve(circuit, device_map, kit):
         if kit.is_resistor(unit):
@@ -24,8 +24,16 @@ def write(circuit, device_map, kit):
         count = device.count
         lines.append(f"x{device.name} {' '.join(device.nodes)} {kit.spice_model(unit)} {sizes} "
                      f"mult={count} m={count}")
+    for instance in circuit.instances:
+        lines.append(f"x{instance.name} {' '.join(instance.nodes)} {instance.of.name}")
     lines += ["", ".ENDS", ""]
     return "\n".join(lines)
+
+
+def write(circuit, device_map, kit):
+    """Netlist text without hdl21: every subcircuit once, children
+    before their parents, the top last."""
+    return "\n".join(subcircuit(each, device_map, kit) for each in hierarchy(circuit))
 
 
 # ── reader ────────────────────────────────────────────────────

@@ -1,26 +1,40 @@
 # ──────────────────────────────────────────────────────────────
-# bias.py   tail and load bias from the external current
+# bias.py   tail, load and output common-mode bias of the flash
 # ──────────────────────────────────────────────────────────────
 
 from lisfa.netlist.circuit import Circuit
-from lisfa.quantizer.comparator import check_counts, parallel
+from lisfa.quantizer.comparator import check_counts, parallel, series
 
 # IBIAS is sunk by a diode of tail units, so it is also VBN. A mirror
 # of tail units draws the load current through a diode of load units,
 # which gives VBP; the loads then follow the PMOS threshold.
-PORTS = ["IBIAS", "VBP", "VDD", "VSS"]
+PORTS = ["IBIAS", "VBP", "VCMO", "VDD", "VSS"]
 
 DEVICES = [
-    # device         role     d        g        s      b
-    ("bias_diode",   "tail",  "IBIAS", "IBIAS", "VSS", "VSS"),
-    ("bias_mirror",  "tail",  "VBP",   "IBIAS", "VSS", "VSS"),
-    ("bias_load",    "load",  "VBP",   "VBP",   "VDD", "VDD"),
+    # device         role        d        g        s      b
+    ("bias_diode",   "tail",     "IBIAS", "IBIAS", "VSS", "VSS"),
+    ("bias_mirror",  "tail",     "VBP",   "IBIAS", "VSS", "VSS"),
+    ("bias_load",    "load",     "VBP",   "VBP",   "VDD", "VDD"),
+    ("vcmo_cap",     "delay_cap", "VSS",  "VCMO",  "VSS", "VSS"),
+]
+
+# ── output common mode ────────────────────────────────────────
+# VCMO is a fixed fraction of VDD from a string of equal res_high_po
+# units, because both ends of the window that keeps the loads and the
+# input devices saturated rise with the supply. The ratio of equal
+# units holds over process and temperature.
+DIVIDER = [
+    # device          role       from    to     body
+    ("divider_top",    "divider", "VDD",  "VCMO", "VSS"),
+    ("divider_bottom", "divider", "VCMO", "VSS",  "VSS"),
 ]
 
 
 def netlist(name, counts):
-    check_counts(counts, [row[0] for row in DEVICES])
+    check_counts(counts, [row[0] for row in DEVICES + DIVIDER])
     circuit = Circuit(name, list(PORTS))
     for device, role, *nodes in DEVICES:
         parallel(circuit, device, role, counts[device], nodes)
+    for device, role, first, last, body in DIVIDER:
+        series(circuit, device, role, counts[device], first, last, body)
     return circuit

@@ -1,18 +1,18 @@
 # ──────────────────────────────────────────────────────────────
-# comparator.py   four-input preamplifier, StrongARM and NAND latch
+# comparator.py   four-input preamplifier, isolated StrongARM, NAND latch
 # ──────────────────────────────────────────────────────────────
 
 from lisfa.errors import GeneratorError
 from lisfa.netlist.circuit import Circuit
 
-PORTS = ["VINP", "VINN", "REFP", "REFN", "CLK", "VBN", "VBP", "VCMO", "OUT", "OUTB", "VDD", "VSS"]
+PORTS = ["VINP", "VINN", "REFP", "REFN", "CLK", "ISOLATE", "EQUALIZEB", "VBN", "VBP", "VCMO", "OUT", "OUTB",
+         "VDD", "VSS"]
 
 # ── preamplifier ──────────────────────────────────────────────
 # Pair 1 compares VINP with REFP, pair 2 VINN with REFN; the drains
 # cross so that OUTP - OUTN follows (VINP - VINN) - (REFP - REFN).
-# Two diode-connected devices across the outputs hold a full-scale
-# input off the supply, so the loads stay saturated and the output
-# common mode stays under control; they are off near a threshold.
+# Two low-threshold diodes across the outputs limit the swing of a
+# full-scale input; they carry nothing near a threshold.
 PREAMP = [
     # device         role            d       g       s       b
     ("input_vinp",   "input",        "OUTN", "VINP", "S1",   "VSS"),
@@ -48,17 +48,33 @@ SENSE = [
     ("sense_n",  "sense",  "OUTN", "CMS", "VSS"),
 ]
 
+# ── isolation and equalising ──────────────────────────────────
+# ISOLATE opens the switches before the StrongARM tail turns on and
+# closes them after its reset, so the latch holds the sampled outputs
+# on GP and GN and its kick stays off the preamplifier and the taps.
+# EQUALIZEB shorts the outputs from the falling edge until the input
+# has settled, which clears the previous decision's history. Gate
+# capacitors on GP and GN hold them up against the tail's kick, which
+# would otherwise starve the latch input devices.
+SWITCHES = [
+    ("isolate_p",    "switch",       "OUTP", "ISOLATE",   "GP",   "VDD"),
+    ("isolate_n",    "switch",       "OUTN", "ISOLATE",   "GN",   "VDD"),
+    ("equalize",     "equalizer",    "OUTP", "EQUALIZEB", "OUTN", "VDD"),
+    ("hold_p",       "hold",         "VSS",  "GP",        "VSS",  "VSS"),
+    ("hold_n",       "hold",         "VSS",  "GN",        "VSS",  "VSS"),
+]
+
 # ── latch ─────────────────────────────────────────────────────
 # StrongARM with every inner node reset high while CLK is low. XN
-# falls first when OUTP is above OUTN, and the NAND latch then
-# drives OUT high; it holds while both XN and XP are high. Two
-# inverters buffer XN and XP, because the NAND inputs load them by
-# an amount that depends on the held state, which showed as a few
-# millivolts of history in the threshold.
+# falls first when GP is above GN, and the NAND latch then drives OUT
+# high; it holds while both XN and XP are high. Two inverters buffer
+# XN and XP, because the NAND inputs load them by an amount that
+# depends on the held state, which showed as a few millivolts of
+# history in the threshold.
 LATCH = [
     ("latch_tail",      "latch_tail",    "T",    "CLK",  "VSS",  "VSS"),
-    ("latch_input_p",   "latch_input",   "P1",   "OUTP", "T",    "VSS"),
-    ("latch_input_n",   "latch_input",   "P2",   "OUTN", "T",    "VSS"),
+    ("latch_input_p",   "latch_input",   "P1",   "GP",   "T",    "VSS"),
+    ("latch_input_n",   "latch_input",   "P2",   "GN",   "T",    "VSS"),
     ("latch_cross_np",  "latch_n",       "XN",   "XP",   "P1",   "VSS"),
     ("latch_cross_nn",  "latch_n",       "XP",   "XN",   "P2",   "VSS"),
     ("latch_cross_pp",  "latch_p",       "XN",   "XP",   "VDD",  "VDD"),
@@ -85,7 +101,7 @@ LATCH = [
     ("nand_outb_nb",    "logic_n",       "NB",   "OUT",  "VSS",  "VSS"),
 ]
 
-DEVICES = PREAMP + COMMON_MODE + LATCH
+DEVICES = PREAMP + COMMON_MODE + SWITCHES + LATCH
 
 
 def parallel(circuit, name, role, count, nodes):

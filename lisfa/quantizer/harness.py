@@ -23,12 +23,23 @@ def assemble(deck, cells, corner=TT, models=True):
     lines = Path(deck).read_text().splitlines()
     header = [lines[0]]
     if models:
-        header.append(f".lib {sky130.model_library()} {corner['process']}")
+        header.append(sky130.corner_library(corner["process"], corner.get("res", "typical"), corner.get("cap", "typical")))
     header.append(f".temp {corner['temp']}")
     for name in ("vdd", "lsb", "vcm", "vrefn", "vrefp", "fclk"):
         header.append(f".param {name}={corner[name]}")
     header.append(cells)
     return "\n".join(header + lines[1:]) + "\n"
+
+
+def with_wiring(text, capacitance, cell="lisfa_comparator"):
+    """The netlist with a capacitor from each preamplifier output to VSS
+    inside the named subcircuit, for the loaded runs only."""
+    start = text.find(f".SUBCKT {cell}")
+    end = text.find(".ENDS", start)
+    if start < 0 or end < 0:
+        raise HarnessError(f"no subcircuit {cell} in the netlist")
+    added = f"cwiring_p OUTP VSS {capacitance:.4g}\ncwiring_n OUTN VSS {capacitance:.4g}\n"
+    return text[:end] + added + text[end:]
 
 
 def run(deck, cells, folder, corner=TT, models=True):

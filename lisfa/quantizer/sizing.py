@@ -15,7 +15,8 @@ from lisfa import netlist, ngspice
 from lisfa.checks.ladder import hand as ladder_hand
 from lisfa.errors import GeneratorError
 from lisfa.kits import get_kit
-from lisfa.quantizer import bias, comparator, maps, tables
+from lisfa.quantizer import bias, clock, comparator, maps, tables
+from lisfa.quantizer.harness import HarnessError, with_wiring
 from lisfa.quantizer.pelgrom import sigma_vth
 
 KIT     = "sky130"
@@ -31,19 +32,27 @@ SINK_CURRENT  = 1e-6      # A, each output sink at balance
 CM_CURRENT    = 4e-6      # A, common-mode loop tail
 LOAD_UNITS    = 2         # load units in the bias diode
 MIRROR_UNITS  = 3         # tail units that draw the load diode's current
-GAIN_DESIGN   = 13.0      # dB at comparator 8, tt
+GAIN_DESIGN   = 14.0      # dB at comparator 8, tt
 INPUT_SIGMA   = 2.6e-3    # V, input-referred share of the four input devices
-OUTPUT_CM     = 1.20      # V, VCMO
+WIRING        = 50e-15    # F on each preamplifier output, the layout's allowance
 
 # Unit geometry of each role, um
 UNITS = {
     "input":       ("nmos", 2.0, 1.0),
     "tail":        ("nmos", 8.0, 1.0),
-    "load":        ("pmos", 2.0, 2.0),
-    "sink":        ("nmos", 0.42, 4.0),
+    "load":        ("pmos", 4.0, 2.0),
+    "sink":        ("nmos", 0.42, 8.0),
     "cm_input":    ("nmos", 1.0, 2.0),
-    "clamp":       ("nmos", 1.0, 0.5),
+    "clamp":       ("nmos_lvt", 4.0, 0.5),
     "sense":       ("rhigh", 0.35, None),
+    "switch":      ("pmos_lvt", 0.42, 0.35),
+    "equalizer":   ("pmos_lvt", 1.0, 0.35),
+    "divider":     ("rhigh", 0.35, 24.0),
+    "delay":       ("rhigh", 0.35, 32.0),
+    "delay_cap":   ("nmos", 5.0, 4.0),
+    "hold":        ("nmos", 2.0, 1.0),
+    "delay_n":     ("nmos", 0.42, 1.0),
+    "delay_p":     ("pmos", 0.42, 1.0),
     "latch_tail":  ("nmos", 1.0, 0.15),
     "latch_input": ("nmos", 2.0, 0.5),
     "latch_n":     ("nmos", 1.0, 0.15),
@@ -55,10 +64,12 @@ UNITS = {
 
 # Unit counts that no current or gain sets
 FIXED = {
-    "cm_input_sense": 1, "cm_input_reference": 1, "cm_source": 1, "sink_diode": 2, "clamp_p": 1, "clamp_n": 1,
+    "cm_input_sense": 1, "cm_input_reference": 1, "cm_source": 1, "sink_diode": 2, "clamp_p": 4, "clamp_n": 4,
     "latch_tail": 2, "latch_input_p": 2, "latch_input_n": 2,
     "latch_cross_np": 1, "latch_cross_nn": 1, "latch_cross_pp": 1, "latch_cross_pn": 1,
     "reset_xn": 1, "reset_xp": 1, "reset_p1": 1, "reset_p2": 1,
+    "isolate_p": 1, "isolate_n": 1, "equalize": 2, "vcmo_cap": 1, "hold_p": 1, "hold_n": 1,
+    "divider_top": 6, "divider_bottom": 13,
 }
 
 # ── limits ────────────────────────────────────────────────────
@@ -71,14 +82,24 @@ STATIC_MAX        = 25e-6     # A, one comparator
 SIGMA_MAX         = 4.8e-3    # V, input-referred offset
 SYSTEMATIC_MAX    = 1.0e-3    # V, input-referred
 CM_WINDOW         = (1.05, 1.42)
+VCMO_SPARE        = 0.050     # V, VCMO inside the window
 COMPARATORS       = (1, 8, 15)
 SWITCHED          = 650e-15   # F, clock and latch charge of the flash
+FULL_SCALE        = (1, 15)   # comparators driven to both full-scale ends
+FULL_SCALE_INPUT  = 0.35      # V, each input from the common mode
+OFF_FRACTION      = 0.1       # of its current at the threshold: a device that carries no signal
+CLOCK_EDGES       = (1e-9, 21e-9)     # s, rising and falling CLK edge of the settling run
+RAMP              = 5e-9      # s, input ramp from the falling edge
 RESISTOR_LOW      = 277.0     # ohm/sq of res_high_po at the kit's low corner
 FLASH_COUNT       = 15
 
 # Devices that must stay saturated; the latch and logic switch
 SATURATED = [row[0] for row in comparator.PREAMP + comparator.COMMON_MODE if row[1] != "clamp"]
-BIAS_SATURATED = [row[0] for row in bias.DEVICES]
+BIAS_SATURATED = [row[0] for row in bias.DEVICES if row[1] != "delay_cap"]
+
+# Devices that carry the signal at a full-scale input
+SIGNAL = ["input_vinp", "input_refp", "input_vinn", "input_refn", "tail_1", "tail_2", "load_p", "load_n",
+          "sink_p", "sink_n"]
 
 
 class SizingError(Exception):
@@ -138,8 +159,11 @@ def choose(kit):
 # ── simulation ────────────────────────────────────────────────
 
 def probe(name, unit, prefix="xdut"):
-    model = "msky130_fd_pr__nfet_01v8" if unit.kind == "nmos" else "msky130_fd_pr__pfet_01v8"
-    return f"@m.{prefix}.x{name}.{model}"
+    return f"@m.{prefix}.x{name}.m{kit_module().MODELS[unit.kind]['spice']}"
+
+
+def kit_module():
+    return get_kit(KIT)
 
 
 def measure(k, name, expression):
@@ -147,27 +171,31 @@ def measure(k, name, expression):
 
 
 def deck(corner, units, counts, kit):
-    """One ngspice run per corner: the comparators 1, 8 and 15 in turn."""
+    """One ngspice run per corner: the comparators 1, 8 and 15 in turn,
+    each at its threshold, at both full-scale ends, and recovering from
+    a full-scale input in a clocked transient."""
     vrefn, vrefp, vcm = 0.75, 1.45, 1.10
+    rise, fall = CLOCK_EDGES
     lines = [
         f"* comparator sizing at {corner.name}",
-        f".lib {kit.model_library()} {corner.process}",
+        kit.corner_library(corner.process, corner.res, corner.cap),
         f".temp {corner.temp}",
         ".include lisfa_comparator.spice",
         ".include lisfa_bias.spice",
+        ".include lisfa_clock.spice",
         f"vdd     vdd    0  {corner.vdd}",
         f"vddc    vddc   0  {corner.vdd}",
         f"ibias   vdd    ibias  {BIAS_CURRENT}",
-        "xbias   ibias  vbp  vdd  0  lisfa_bias",
-        f"vcmo    vcmo   0  {OUTPUT_CM}",
-        "vclk    clk    0  0",
+        "xbias   ibias  vbp  vcmo  vdd  0  lisfa_bias",
+        f"vclk    clk    0  pwl(0 0 {rise} 0 {rise + 1e-10} {corner.vdd} {fall} {corner.vdd} {fall + 1e-10} 0)",
+        "xclock  clk    latch  isolate  equalizeb  vdd  0  lisfa_clock",
         f"vinp    vinp   stepp  {vcm}",
         f"vinn    vinn   stepn  {vcm}",
         "vstepp  stepp  0  0",
         "vstepn  stepn  0  0",
         f"vrefp   refp   0  {vcm}",
         f"vrefn   refn   0  {vcm}",
-        "xdut    vinp vinn refp refn clk ibias vbp vcmo out outb vddc 0  lisfa_comparator",
+        "xdut    vinp vinn refp refn latch isolate equalizeb ibias vbp vcmo out outb vddc 0  lisfa_comparator",
         "cout    out    0  20f",
         "coutb   outb   0  20f",
         f".nodeset v(out)={corner.vdd} v(outb)=0",
@@ -185,12 +213,13 @@ def deck(corner, units, counts, kit):
             "op",
         ]
         lines += measure(k, "output_p", "v(xdut.outp)") + measure(k, "output_n", "v(xdut.outn)")
+        lines += measure(k, "vcmo", "v(vcmo)")
         lines += measure(k, "static", " + ".join(f"abs({probe(name, units[role])}[id])" for name, role in
                                                    (("load_p", "load"), ("load_n", "load"),
                                                     ("cm_input_sense", "cm_input"), ("cm_source", "load"))))
         for name in SATURATED:
             path = probe(name, units[roles[name]])
-            for quantity in ("vds", "vdsat", "gm"):
+            for quantity in ("vds", "vdsat", "gm", "id"):
                 lines += measure(k, f"{quantity}:{name}", f"{path}[{quantity}]")
         for name in BIAS_SATURATED:
             path = probe(name, units[bias_roles[name]], "xbias")
@@ -203,15 +232,31 @@ def deck(corner, units, counts, kit):
             ]
             lines += measure(k, f"gain_{label}", "v(xdut.outp) - v(xdut.outn)")
 
-        # full-scale steps from both ends, the input ramping over 5 ns
+        # both full-scale ends, held
+        if k in FULL_SCALE:
+            for sign, label in ((1, "high"), (-1, "low")):
+                lines += [
+                    f"alter vinp dc = {vcm + sign * FULL_SCALE_INPUT}",
+                    f"alter vinn dc = {vcm - sign * FULL_SCALE_INPUT}",
+                    "op",
+                ]
+                lines += (measure(k, f"full_{label}_p", "v(xdut.outp)")
+                          + measure(k, f"full_{label}_n", "v(xdut.outn)"))
+                for name in SIGNAL:
+                    path = probe(name, units[roles[name]])
+                    for quantity in ("vds", "vdsat", "id"):
+                        lines += measure(k, f"full_{label}_{quantity}:{name}", f"{path}[{quantity}]")
+
+        # full-scale input until the falling edge, then a 5 ns ramp to
+        # the threshold; read SETTLE_TIME after the falling edge
         lines += [f"alter vinp dc = {refp}", f"alter vinn dc = {refn}"]
         for sign, label in ((1, "from_high"), (-1, "from_low")):
-            away_p = vcm + sign * 0.35 - refp
-            away_n = vcm - sign * 0.35 - refn
+            away_p = vcm + sign * FULL_SCALE_INPUT - refp
+            away_n = vcm - sign * FULL_SCALE_INPUT - refn
             lines += [
-                f"alter @vstepp[pwl] = [ 0 {away_p} 1n {away_p} 6n 0 ]",
-                f"alter @vstepn[pwl] = [ 0 {away_n} 1n {away_n} 6n 0 ]",
-                f"tran 0.1n {1e-9 + SETTLE_TIME} 0 50p",
+                f"alter @vstepp[pwl] = [ 0 {away_p} {fall} {away_p} {fall + RAMP} 0 ]",
+                f"alter @vstepn[pwl] = [ 0 {away_n} {fall} {away_n} {fall + RAMP} 0 ]",
+                f"tran 0.1n {fall + SETTLE_TIME} 0 50p",
             ]
             lines += measure(k, f"settle_{label}",
                              "v(xdut.outp)[length(v(xdut.outp)) - 1] - v(xdut.outn)[length(v(xdut.outn)) - 1]")
@@ -224,8 +269,15 @@ def deck(corner, units, counts, kit):
 def run_corner(corner, units, counts, kit, folder):
     folder = Path(folder) / corner.name
     folder.mkdir(parents=True, exist_ok=True)
-    for name, build in (("lisfa_comparator", comparator.netlist), ("lisfa_bias", bias.netlist)):
-        (folder / f"{name}.spice").write_text(netlist.write(build(name, counts), units, kit))
+    for name, build in (("lisfa_comparator", comparator.netlist), ("lisfa_bias", bias.netlist),
+                        ("lisfa_clock", lambda name, counts: clock.netlist(name))):
+        text = netlist.write(build(name, counts), units, kit)
+        if name == "lisfa_comparator":
+            try:
+                text = with_wiring(text, WIRING)
+            except HarnessError as error:
+                raise SizingError(str(error))
+        (folder / f"{name}.spice").write_text(text)
     try:
         output = ngspice.run(folder, "sizing", deck(corner, units, counts, kit))
     except ngspice.NgspiceError as error:
@@ -321,6 +373,46 @@ def check_common_mode(results):
     return Finding("output common mode", margin >= 0, text)
 
 
+def check_full_scale(results):
+    """At both full-scale ends of comparators 1 and 15: the output
+    common mode inside its window, and every device that carries the
+    signal saturated by the margin. A device with less than a tenth of
+    its current at the threshold carries no signal."""
+    entries = []
+    for corner, by_comparator in results.items():
+        for k, values in by_comparator.items():
+            for label in ("high", "low"):
+                if f"full_{label}_p" not in values:
+                    continue
+                level = (values[f"full_{label}_p"] + values[f"full_{label}_n"]) / 2
+                margin = min(level - CM_WINDOW[0], CM_WINDOW[1] - level)
+                entries.append((margin, f"common mode {level:.3f} V", corner, k, label))
+                for name in SIGNAL:
+                    current = abs(values[f"full_{label}_id:{name}"])
+                    if current < OFF_FRACTION * abs(values[f"id:{name}"]):
+                        continue
+                    saturation = abs(values[f"full_{label}_vds:{name}"]) - abs(values[f"full_{label}_vdsat:{name}"])
+                    entries.append((saturation - SATURATION_MARGIN, f"{name} saturated by {1e3 * saturation:.0f} mV",
+                                    corner, k, label))
+    if not entries:
+        raise SizingError("no full-scale results")
+    score, what, corner, k, label = worst(entries, key=lambda entry: entry[0])
+    text = (f"worst {what}, comparator {k} at full scale {label}, {corner} "
+            f"(window {CM_WINDOW[0]} to {CM_WINDOW[1]} V, saturation {1e3 * SATURATION_MARGIN:.0f} mV)")
+    return Finding("full scale", score >= 0, text)
+
+
+def check_vcmo(results):
+    entries = []
+    for corner, by_comparator in results.items():
+        level = next(iter(by_comparator.values()))["vcmo"]
+        entries.append((min(level - CM_WINDOW[0], CM_WINDOW[1] - level), level, corner))
+    margin, level, corner = worst(entries, key=lambda entry: entry[0])
+    return Finding("vcmo", margin >= VCMO_SPARE,
+                   f"{level:.3f} V at {corner}, {1e3 * margin:.0f} mV inside the window "
+                   f"(at least {1e3 * VCMO_SPARE:.0f} mV)")
+
+
 def check_systematic(results):
     entries = [(abs(output_difference(values) / gain(values)), corner, k)
                for corner, by_comparator in results.items() for k, values in by_comparator.items()]
@@ -337,23 +429,25 @@ def check_static(results):
                    f"largest {1e6 * largest:.1f} uA at comparator {k}, {corner} (limit {1e6 * STATIC_MAX:.0f} uA)")
 
 
-def power(static, vdd, mirror_current, ladder_ohm, fclk=25e6, span=0.7):
+def power(static, vdd, mirror_current, ladder_ohm, divider_ohm, fclk=25e6, span=0.7):
     """Flash power at one corner, W: comparators, ladder, bias, clock."""
     return (FLASH_COUNT * static * vdd + span ** 2 / ladder_ohm
-            + (BIAS_CURRENT + mirror_current) * vdd + SWITCHED * vdd ** 2 * fclk)
+            + (BIAS_CURRENT + mirror_current) * vdd + vdd ** 2 / divider_ohm + SWITCHED * vdd ** 2 * fclk)
 
 
-def check_power(results, corners, kit, counts, power_max):
+def check_power(results, corners, kit, units, counts, power_max):
     unit = kit.DEVICE_MAP["ladder_segment"]
     body, heads, _ = ladder_hand(unit)
     ladder_ohm = 16 * (body * RESISTOR_LOW / 325.0 + heads)
+    body, heads, _ = ladder_hand(units["divider"])
+    divider_ohm = (counts["divider_top"] + counts["divider_bottom"]) * (body * RESISTOR_LOW / 325.0 + heads)
     mirror_current = counts["bias_mirror"] * BIAS_CURRENT / BIAS_UNITS
     entries = []
     for corner in corners:
         if corner.process != "ff" or corner.name not in results:
             continue
         static = max(abs(values["static"]) for values in results[corner.name].values())
-        entries.append((power(static, corner.vdd, mirror_current, ladder_ohm), corner.name))
+        entries.append((power(static, corner.vdd, mirror_current, ladder_ohm, divider_ohm), corner.name))
     if not entries:
         raise SizingError("no ff corner to sum the power at")
     largest, corner = worst(entries, key=lambda entry: -entry[0])
@@ -391,9 +485,11 @@ def judge(results, corners, kit, units, counts, power_max):
         check_gain(results),
         check_settling(results),
         check_common_mode(results),
+        check_full_scale(results),
+        check_vcmo(results),
         check_systematic(results),
         check_static(results),
-        check_power(results, corners, kit, counts, power_max),
+        check_power(results, corners, kit, units, counts, power_max),
         check_offset(results, units, counts),
     ]
 

@@ -56,6 +56,8 @@ class Corner:
     process: str       # tt, ss or ff
     vdd:     float     # V
     temp:    float     # C
+    res:     str = "typical"   # resistor corner: typical, high or low
+    cap:     str = "typical"
 
 
 def is_number(value):
@@ -91,7 +93,11 @@ def read_corners(path=LIMITS):
                              f"not a number above {VGS_START} V")
         if not is_number(row["temp"]):
             raise TableError(f"limits file {path}: corner {name} has temp {row['temp']!r}, not a number")
-        corners.append(Corner(name, row["process"], float(row["vdd"]), float(row["temp"])))
+        extremes = {key: row.get(key, "typical") for key in ("res", "cap")}
+        for key, value in extremes.items():
+            if value not in ("typical", "high", "low"):
+                raise TableError(f"limits file {path}: corner {name} has {key} {value!r}, not high or low")
+        corners.append(Corner(name, row["process"], float(row["vdd"]), float(row["temp"]), **extremes))
 
     names = [corner.name for corner in corners]
     doubled = sorted({name for name in names if names.count(name) > 1})

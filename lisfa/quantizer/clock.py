@@ -1,0 +1,67 @@
+# ──────────────────────────────────────────────────────────────
+# clock.py   latch, isolation and equalising clocks of the flash
+# ──────────────────────────────────────────────────────────────
+
+from lisfa.netlist.circuit import Circuit
+from lisfa.quantizer.comparator import series
+
+PORTS = ["CLK", "LATCH", "ISOLATE", "EQUALIZEB", "VDD", "VSS"]
+
+# ── phases ────────────────────────────────────────────────────
+# LATCH follows CLK after eight inversions. ISOLATE rises two gates
+# after CLK and falls twelve gates after it, so the switches open
+# four gates before the StrongARM tail turns on and close three gates
+# after its reset, which leaves room for the skew of the clock lines.
+# EQUALIZEB is low from two gates after the falling edge until an RC
+# copy of CLK crosses the threshold of a long-channel inverter, about
+# 7 ns later, which covers the 5 ns input ramp.
+DEVICES = [
+    # device          role       d            g          s       b      units
+    ("stage_1_n",     "logic_n", "K1",        "CLK",     "VSS",  "VSS",  3),
+    ("stage_1_p",     "logic_p", "K1",        "CLK",     "VDD",  "VDD",  6),
+    ("stage_2_n",     "logic_n", "K2",        "K1",      "VSS",  "VSS",  1),
+    ("stage_2_p",     "logic_p", "K2",        "K1",      "VDD",  "VDD",  2),
+    ("stage_3_n",     "logic_n", "K3",        "K2",      "VSS",  "VSS",  1),
+    ("stage_3_p",     "logic_p", "K3",        "K2",      "VDD",  "VDD",  2),
+    ("stage_4_n",     "logic_n", "K4",        "K3",      "VSS",  "VSS",  1),
+    ("stage_4_p",     "logic_p", "K4",        "K3",      "VDD",  "VDD",  2),
+    ("stage_5_n",     "logic_n", "K5",        "K4",      "VSS",  "VSS",  1),
+    ("stage_5_p",     "logic_p", "K5",        "K4",      "VDD",  "VDD",  2),
+    ("stage_6_n",     "logic_n", "K6",        "K5",      "VSS",  "VSS",  1),
+    ("stage_6_p",     "logic_p", "K6",        "K5",      "VDD",  "VDD",  2),
+    ("stage_7_n",     "logic_n", "K7",        "K6",      "VSS",  "VSS",  2),
+    ("stage_7_p",     "logic_p", "K7",        "K6",      "VDD",  "VDD",  4),
+    ("latch_n",       "logic_n", "LATCH",     "K7",      "VSS",  "VSS",  8),
+    ("latch_p",       "logic_p", "LATCH",     "K7",      "VDD",  "VDD", 16),
+    ("stage_9_n",     "logic_n", "K9",        "LATCH",   "VSS",  "VSS",  1),
+    ("stage_9_p",     "logic_p", "K9",        "LATCH",   "VDD",  "VDD",  2),
+    ("stage_10_n",    "logic_n", "K10",       "K9",      "VSS",  "VSS",  1),
+    ("stage_10_p",    "logic_p", "K10",       "K9",      "VDD",  "VDD",  2),
+    ("stage_11_n",    "logic_n", "K11",       "K10",     "VSS",  "VSS",  1),
+    ("stage_11_p",    "logic_p", "K11",       "K10",     "VDD",  "VDD",  2),
+    ("isolate_pa",    "logic_p", "ISOLATE",   "K1",      "VDD",  "VDD",  4),
+    ("isolate_pb",    "logic_p", "ISOLATE",   "K11",     "VDD",  "VDD",  4),
+    ("isolate_na",    "logic_n", "ISOLATE",   "K1",      "IX",   "VSS",  4),
+    ("isolate_nb",    "logic_n", "IX",        "K11",     "VSS",  "VSS",  4),
+    ("delay_cap",     "delay_cap", "VSS",     "DA",      "VSS",  "VSS",  1),
+    ("delay_1_n",     "delay_n", "DB",        "DA",      "VSS",  "VSS",  1),
+    ("delay_1_p",     "delay_p", "DB",        "DA",      "VDD",  "VDD",  1),
+    ("delay_2_n",     "logic_n", "DS",        "DB",      "VSS",  "VSS",  1),
+    ("delay_2_p",     "logic_p", "DS",        "DB",      "VDD",  "VDD",  2),
+    ("equalize_pa",   "logic_p", "EQUALIZEB", "K1",      "VDD",  "VDD",  4),
+    ("equalize_pb",   "logic_p", "EQUALIZEB", "DS",      "VDD",  "VDD",  4),
+    ("equalize_na",   "logic_n", "EQUALIZEB", "K1",      "EX",   "VSS",  4),
+    ("equalize_nb",   "logic_n", "EX",        "DS",      "VSS",  "VSS",  4),
+]
+
+# RC from K2, in series units
+DELAY = ("delay", "delay", "K2", "DA", "VSS", 1)
+
+
+def netlist(name):
+    circuit = Circuit(name, list(PORTS))
+    for device, role, d, g, s, b, units in DEVICES:
+        circuit.add(device, role, d, g, s, b, count=units)
+    device, role, first, last, body, units = DELAY
+    series(circuit, device, role, units, first, last, body)
+    return circuit

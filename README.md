@@ -11,7 +11,7 @@ Two commands do all the set-up on a fresh machine. Both create the venv `.venv` 
 | command | what it does |
 |---|---|
 | `make` | builds every netlist and layout on the default kit (`KIT=sky130`) into `build/` |
-| `make test` | builds, runs pytest and the comparator sizing checks, runs `signoff run` on every configuration in `signoff/`, checks the ladder resistance, prints the bench times and `signoff/pending` |
+| `make test` | builds, runs pytest, the comparator sizing checks and the loaded runs, runs `signoff run` on every configuration in `signoff/`, checks the ladder resistance, prints the bench times and `signoff/pending` |
 
 `.ci/run` installs the system packages it needs and then calls `make test`.
 
@@ -47,16 +47,21 @@ The latch pair's ports are X, Y, the source net and the ring net. Device A drain
 
 The ladder's ports are TAP0 to TAP16 and the ring net, which is also the third terminal of every res_high_po body. Segment k runs from TAP(k-1) to TAP(k). The first column rises from TAP0 and the second falls to TAP16, so taps k and 16-k sit in the same row, the even taps on the inner sides of the columns and the odd taps on the outer sides. Each body has a 2.16 µm contact head at both ends with 0.19 × 2.0 µm licon slots. The dummy bodies have both heads on the ring net.
 
-## 4 Comparator
+## 4 Comparator and flash
 
-`lisfa_comparator` is built as a schematic, with `lisfa_bias`, from the device map `lisfa/quantizer/maps/sky130.json` that the sizing code writes. Its design, sizing and bench results are in `doc/comparator_sky130.rst`. Two benches run on it in `signoff run`: `benches/offset.sp` bisects the threshold at mid scale and at the +7 LSB references in each mismatch sample, and `benches/decision.sp` times a decision at 1 mV beyond the threshold after an opposite full-scale decision. Until the layout exists, the offset and decision rows hold on the schematic only.
+`lisfa_comparator`, `lisfa_bias`, `lisfa_clock` and `lisfa_flash4` are built as schematics from the device map `lisfa/quantizer/maps/sky130.json` that the sizing code writes. The comparator's preamplifier reaches its StrongARM latch through switches that open on the rising edge, and its outputs are shorted for the first few nanoseconds after the falling edge; `lisfa_clock` makes the three clocks for all fifteen comparators, and `lisfa_bias` makes VCMO. Their design, sizing and bench results are in `doc/comparator_sky130.rst`.
+
+`lisfa_flash4` holds the ladder (the `lisfa_ladder` test cell's netlist), `lisfa_bias`, `lisfa_clock` and fifteen comparators; comparator k takes tap k as REFP and tap 16-k as REFN, and its OUT is D k. Its netlist is hierarchical: every subcircuit is written once, children first.
+
+Three benches run in `signoff run`: `benches/offset.sp` bisects the threshold at mid scale and at the +7 LSB references in each mismatch sample, `benches/decision.sp` times a decision at 1 mV beyond the threshold after an opposite full-scale decision, and `benches/kickback.sp` clocks the flash for sixteen cycles and prints the largest tap deviation around the rising edges (`tap_mv`) and away from them (`input_mv`). Until the layouts exist, these rows hold on the schematic only.
 
 ## 5 Other targets
 
 | target | what it does |
 |---|---|
 | `make venv` | creates `.venv` |
-| `make sizing` | simulates the comparator at comparators 1, 8 and 15 at every corner and runs the sizing checks; fails when the committed device map differs from the sizing |
+| `make sizing` | simulates the comparator at comparators 1, 8 and 15 at every corner, with 50 fF on each preamplifier output, and runs the sizing checks, the full-scale operating point among them; fails when the committed device map differs from the sizing |
+| `make loaded` | runs the kickback bench with no added load and with 50 fF on each preamplifier output, and the decision bench with 50 fF, at every corner, against the design targets of 5 mV and 5 ns (part of `make test`) |
 | `make sizing-write` | writes the device map of the sizing |
 | `make offset-mc SAMPLES=N` | runs the offset bench with N mismatch samples at every corner |
 | `make tables` | writes the unit-device tables of `lisfa/quantizer/tables/sky130` |
