@@ -111,8 +111,7 @@ def test_vcmo_spare(level, passed):
 
 @pytest.mark.parametrize("first, second", [(1.30, 1.12), (1.12, 1.30)])
 def test_vcmo_picks_the_nearest_edge(first, second):
-    found = {"ss_cold": {1: values(vcmo=1.12)}, "ff_hot": {1: values(vcmo=1.30)}}
-    found = {"a": {1: values(vcmo=first)}, "b": {1: values(vcmo=second)}}
+    found = {"ss_cold": {1: values(vcmo=first)}, "ff_hot": {1: values(vcmo=second)}}
     assert "1.120 V" in sizing.check_vcmo(found).text
 
 

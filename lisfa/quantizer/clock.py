@@ -13,8 +13,8 @@ PORTS = ["CLK", "LATCH", "ISOLATE", "EQUALIZEB", "VDD", "VSS"]
 # four gates before the StrongARM tail turns on and close three gates
 # after its reset, which leaves room for the skew of the clock lines.
 # EQUALIZEB is low from two gates after the falling edge until an RC
-# copy of CLK crosses the threshold of a long-channel inverter, about
-# 7 ns later, which covers the 5 ns input ramp.
+# copy of CLK crosses the threshold of a long-channel inverter, 6.4 to
+# 9.4 ns later over the corners, which covers the 5 ns input ramp.
 DEVICES = [
     # device          role       d            g          s       b      units
     ("stage_1_n",     "logic_n", "K1",        "CLK",     "VSS",  "VSS",  3),
