@@ -292,17 +292,17 @@ give its findings, what was changed, and the run that covers each.
        the edge of a 1 mV decision after a full-scale cycle the output
        common mode was 1.331 V (comparator 1) and 0.949 V (comparator 15)
        at ss_cold against VCMO 1.115 V, and 0.984 V during full scale.
-     - Not changed. The clamps were widened (C3); the common mode at the
-       decision edge is not reset.
-     - Open. The full-scale check of ``make sizing`` covers the held
-       state (listed miss); the decision bench after an opposite
-       full-scale input is correct at every corner. A scratch run, not
-       committed, bisected the threshold with 50 fF after a full-scale
-       input of either sign and after a neutral one, at tt, ss_cold,
-       ss_hot and ff_hot, at mid scale and at the top pair: the history
-       moved it by 0.27 mV at most (ff_hot, mid scale), where the review
-       of the first comparator saw -7.3 and +2.1 mV at ss_hot (C2). No
-       committed check reads the common mode at the decision edge.
+     - The common mode at the decision edge is not reset. A second
+       equalising switch shorts GP to GN, which held a difference through
+       the isolation switches after the first one had cleared the
+       outputs; in a scratch run the threshold shift after a full-scale
+       input fell from 0.27 to 0.04 mV at ff_hot with it.
+     - ``benches/history.sp`` in ``make loaded`` with 50 fF at every
+       corner bisects the threshold after a full-scale input of either
+       sign and after a neutral one, against 0.1 mV, a tenth of the
+       decision's overdrive. The full-scale check of ``make sizing``
+       covers the held state (listed miss). No check reads the common
+       mode at the decision edge itself.
    * - V3
      - high
      - No mismatch run had been made since the change; extra capacitance

@@ -14,7 +14,8 @@ FLASH      = ".SUBCKT lisfa_flash4 A VSS\nx1 A A VSS lisfa_comparator\n.ENDS\n"
 # ── targets ───────────────────────────────────────────────────
 
 @pytest.mark.parametrize("bench, value, passed", [("kickback", 4.99, True), ("kickback", 5.01, False),
-                                                   ("decision", 4.99, True), ("decision", 5.01, False)])
+                                                   ("decision", 4.99, True), ("decision", 5.01, False),
+                                                   ("history", 0.099, True), ("history", 0.101, False)])
 def test_target(bench, value, passed):
     rows, held = loaded.judge({(bench, 50e-15, "tt"): value})
     assert held is passed and rows[0][5] is passed

@@ -60,6 +60,7 @@ SWITCHES = [
     ("isolate_p",    "switch",       "OUTP", "ISOLATE",   "GP",   "VDD"),
     ("isolate_n",    "switch",       "OUTN", "ISOLATE",   "GN",   "VDD"),
     ("equalize",     "equalizer",    "OUTP", "EQUALIZEB", "OUTN", "VDD"),
+    ("equalize_held", "equalizer",   "GP",   "EQUALIZEB", "GN",   "VDD"),
     ("hold_p",       "hold",         "VSS",  "GP",        "VSS",  "VSS"),
     ("hold_n",       "hold",         "VSS",  "GN",        "VSS",  "VSS"),
 ]

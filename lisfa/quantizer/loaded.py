@@ -1,5 +1,5 @@
 # ──────────────────────────────────────────────────────────────
-# loaded.py   kickback and decision with the layout's wiring load
+# loaded.py   kickback, decision and history with wiring load
 # ──────────────────────────────────────────────────────────────
 
 import argparse
@@ -17,10 +17,12 @@ SPICE  = Path("build/spice")
 WIRING = 50e-15     # F on each preamplifier output
 
 # Design targets on the schematic: half of the kickback row, a third
-# of the decision row, so that the layout has the rest
+# of the decision row, so that the layout has the rest, and a tenth of
+# the decision's 1 mV overdrive for the threshold shift of a history
 TARGETS = {
     "kickback": ("tap_mv",      5.0, "mV"),
     "decision": ("decision_ns", 5.0, "ns"),
+    "history":  ("history_mv",  0.1, "mV"),
 }
 
 # bench, added wiring capacitance, cells
@@ -28,6 +30,7 @@ CASES = [
     ("kickback", 0.0,    ["lisfa_flash4"]),
     ("kickback", WIRING, ["lisfa_flash4"]),
     ("decision", WIRING, ["lisfa_comparator", "lisfa_bias", "lisfa_clock"]),
+    ("history",  WIRING, ["lisfa_comparator", "lisfa_bias", "lisfa_clock"]),
 ]
 
 
@@ -101,7 +104,7 @@ def main(argv=None):
     for bench, capacitance, corner, value, limit, held in rows:
         figure, _, unit = TARGETS[bench]
         print(f"{'PASS' if held else 'FAIL'}  {bench:9s} {1e15 * capacitance:4.0f} fF  {corner:8s} "
-              f"{figure} {value:8.3f} {unit} (target {limit} {unit})")
+              f"{figure:12s} {value:8.3f} {unit} (target {limit} {unit})")
     failed = {row[0] for row in rows if not row[5]}
     unexpected = failed - set(args.listed_miss)
     mended = set(args.listed_miss) - failed

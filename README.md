@@ -53,7 +53,7 @@ The ladder's ports are TAP0 to TAP16 and the ring net, which is also the third t
 
 `lisfa_flash4` holds the ladder (the `lisfa_ladder` test cell's netlist), `lisfa_bias`, `lisfa_clock` and fifteen comparators; comparator k takes tap k as REFP and tap 16-k as REFN, and its OUT is D k. Its netlist is hierarchical: every subcircuit is written once, children first.
 
-Three benches run in `signoff run`: `benches/offset.sp` bisects the threshold at mid scale and at the +7 LSB references in each mismatch sample, `benches/decision.sp` times a decision at 1 mV beyond the threshold after an opposite full-scale decision, and `benches/kickback.sp` clocks the flash for sixteen cycles and prints the largest tap deviation around the rising edges (`tap_mv`) and away from them (`input_mv`). Until the layouts exist, these rows hold on the schematic only.
+Three benches run in `signoff run`: `benches/offset.sp` bisects the threshold at mid scale and at the +7 LSB references in each mismatch sample, `benches/decision.sp` times a decision at 1 mV beyond the threshold after an opposite full-scale decision, and `benches/kickback.sp` clocks the flash for sixteen cycles and prints the largest tap deviation around the rising edges (`tap_mv`) and away from them (`input_mv`). Until the layouts exist, these rows hold on the schematic only. A fourth bench, `benches/history.sp`, bisects the comparator's threshold after a full-scale input of either sign and after a neutral one and prints the largest shift (`history_mv`); no row of the specification uses it, so it runs in `make loaded` only.
 
 ## 5 Other targets
 
@@ -61,7 +61,7 @@ Three benches run in `signoff run`: `benches/offset.sp` bisects the threshold at
 |---|---|
 | `make venv` | creates `.venv` |
 | `make sizing` | simulates the comparator at comparators 1, 8 and 15 at every corner, with 50 fF on each preamplifier output, and runs the sizing checks, the full-scale operating point among them; fails when the committed device map differs from the sizing |
-| `make loaded` | runs the kickback bench with no added load and with 50 fF on each preamplifier output, and the decision bench with 50 fF, at every corner, against the design targets of 5 mV and 5 ns (part of `make test`) |
+| `make loaded` | runs the kickback bench with no added load and with 50 fF on each preamplifier output, and the decision and history benches with 50 fF, at every corner, against the design targets of 5 mV, 5 ns and 0.1 mV (part of `make test`) |
 | `make sizing-write` | writes the device map of the sizing |
 | `make offset-mc SAMPLES=N` | runs the offset bench with N mismatch samples at every corner |
 | `make tables` | writes the unit-device tables of `lisfa/quantizer/tables/sky130` |
