@@ -233,7 +233,7 @@ the first comparator and on the present one.
        kick stays on the held gates.
      - ``benches/kickback.sp`` in ``signoff run`` (kickback/schematic)
        and in ``make loaded`` with no load and with 50 fF, against 5 mV
-       at every corner: 2.31 mV at worst.
+       at every corner: 2.30 mV at worst.
    * - C2
      - high
      - With 50 fF on each preamplifier output the first comparator
@@ -246,7 +246,7 @@ the first comparator and on the present one.
        sizing's settling check runs clocked with 50 fF.
      - The settling check of ``make sizing`` with 50 fF (0.014 mV at
        worst) and the decision bench with 50 fF in ``make loaded`` against
-       5 ns (1.39 ns at worst).
+       5 ns (1.38 ns at worst).
    * - C3
      - medium
      - At a full-scale input the clamps (threshold 0.84 V with body
@@ -284,7 +284,7 @@ give its findings, what was changed, and the run that covers each.
        to 0.61 to 0.72 V and keep 15 to 36% of the sampled difference; a
        1 mV decision at ss_cold took 5.06 ns.
      - 2/1 µm gate capacitors on GP and GN.
-     - The decision bench with 50 fF in ``make loaded``: 1.39 ns at
+     - The decision bench with 50 fF in ``make loaded``: 1.38 ns at
        ss_cold.
    * - V2
      - high
@@ -300,7 +300,8 @@ give its findings, what was changed, and the run that covers each.
      - ``benches/history.sp`` in ``make loaded`` with 50 fF at every
        corner bisects the threshold after a full-scale input of either
        sign and after a neutral one, against 0.1 mV, a tenth of the
-       decision's overdrive. The full-scale check of ``make sizing``
+       decision's overdrive: 0.004 mV at every corner. The full-scale
+       check of ``make sizing``
        covers the held state (listed miss). No check reads the common
        mode at the decision edge itself.
    * - V3
@@ -309,7 +310,7 @@ give its findings, what was changed, and the run that covers each.
        on XN moved the threshold by several millivolts.
      - None needed if the rows hold.
      - The offset rows at tt, ss_hot and ff_hot in ``signoff run``: 3σ
-       bounds within -13.01 and 12.62 mV, sigma 3.6 to 4.3 mV
+       bounds within -11.86 and 12.73 mV, sigma 3.6 to 4.1 mV
        (``doc/comparator_sky130.rst`` Section 7).
    * - V4
      - medium
