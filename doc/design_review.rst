@@ -244,8 +244,8 @@ the first comparator and on the present one.
      - The outputs are shorted from the falling edge until the input
        ramp has ended, so every decision starts from the same state; the
        sizing's settling check runs clocked with 50 fF.
-     - The settling check of ``make sizing`` with 50 fF (0.014 mV at
-       worst) and the decision bench with 50 fF in ``make loaded`` against
+     - The settling check of ``make sizing`` with 50 fF (below 0.0005
+       mV at worst) and the decision bench with 50 fF in ``make loaded`` against
        5 ns (1.38 ns at worst).
    * - C3
      - medium

@@ -57,6 +57,7 @@ def test_five_corners():
     assert [corner.process for corner in corners] == ["tt", "ss", "ss", "ff", "ff"]
     assert [(corner.res, corner.cap) for corner in corners] == [("typical", "typical")] + [("high", "high")] * 2 \
         + [("low", "low")] * 2
+    assert corners[0].params == {"lsb": 0.0875, "vcm": 1.10, "vrefn": 0.75, "vrefp": 1.45, "fclk": 25e6}
 
 
 @pytest.mark.parametrize("kind", ["nfet", "pfet"])
@@ -205,6 +206,8 @@ def test_between_points():
     ('name    = "ss_hot"', 'name    = "tt"', "names corner tt twice"),
     ("[[corner]]", "[[corners]]",         "lists no"),
     ('res     = "high"', 'res     = "nominal"', "res 'nominal'"),
+    ("params  = {lsb = 0.0875, vcm = 1.10, vrefn = 0.75, vrefp = 1.45, fclk = 25e6}", 'params  = "none"',
+     "params 'none'"),
 ])
 def test_faulty_limits(tmp_path, old, new, words):
     limits = tmp_path / "limits.toml"

@@ -15,7 +15,7 @@ DEVICES = [
     ("bias_diode",   "tail",     "IBIAS", "IBIAS", "VSS", "VSS"),
     ("bias_mirror",  "tail",     "VBP",   "IBIAS", "VSS", "VSS"),
     ("bias_load",    "load",     "VBP",   "VBP",   "VDD", "VDD"),
-    ("vcmo_cap",     "delay_cap", "VSS",  "VCMO",  "VSS", "VSS"),
+    ("vcmo_cap",     "gate_cap", "VSS",  "VCMO",  "VSS", "VSS"),
 ]
 
 # ── output common mode ────────────────────────────────────────

@@ -43,7 +43,7 @@ DEVICES = [
     ("isolate_pb",    "logic_p", "ISOLATE",   "K11",     "VDD",  "VDD",  4),
     ("isolate_na",    "logic_n", "ISOLATE",   "K1",      "IX",   "VSS",  4),
     ("isolate_nb",    "logic_n", "IX",        "K11",     "VSS",  "VSS",  4),
-    ("delay_cap",     "delay_cap", "VSS",     "DA",      "VSS",  "VSS",  1),
+    ("delay_cap",     "gate_cap", "VSS",      "DA",      "VSS",  "VSS",  1),
     ("delay_1_n",     "delay_n", "DB",        "DA",      "VSS",  "VSS",  1),
     ("delay_1_p",     "delay_p", "DB",        "DA",      "VDD",  "VDD",  1),
     ("delay_2_n",     "logic_n", "DS",        "DB",      "VSS",  "VSS",  1),

@@ -5,7 +5,6 @@
 import argparse
 import os
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -40,13 +39,8 @@ class LoadedError(Exception):
 
 def corners(path=tables.LIMITS):
     """Each locked corner as the harness takes it."""
-    data = tomllib.loads(Path(path).read_text())
-    found = []
-    for corner in tables.read_corners(path):
-        row = next(row for row in data["corner"] if row["name"] == corner.name)
-        found.append(dict(row.get("params", {}), name=corner.name, process=corner.process, temp=corner.temp,
-                          vdd=corner.vdd, res=corner.res, cap=corner.cap))
-    return found
+    return [dict(corner.params, name=corner.name, process=corner.process, temp=corner.temp, vdd=corner.vdd,
+                 res=corner.res, cap=corner.cap) for corner in tables.read_corners(path)]
 
 
 def cells(names, capacitance, folder=SPICE):

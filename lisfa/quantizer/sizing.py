@@ -15,7 +15,8 @@ from lisfa import netlist, ngspice
 from lisfa.checks.ladder import hand as ladder_hand
 from lisfa.errors import GeneratorError
 from lisfa.kits import get_kit
-from lisfa.quantizer import bias, clock, comparator, maps, tables
+from lisfa.build import SCHEMATICS
+from lisfa.quantizer import bias, comparator, maps, tables
 from lisfa.quantizer.harness import HarnessError, with_wiring
 from lisfa.quantizer.pelgrom import sigma_vth
 
@@ -49,7 +50,7 @@ UNITS = {
     "equalizer":   ("pmos_lvt", 1.0, 0.35),
     "divider":     ("rhigh", 0.35, 24.0),
     "delay":       ("rhigh", 0.35, 32.0),
-    "delay_cap":   ("nmos", 5.0, 4.0),
+    "gate_cap":    ("nmos", 5.0, 4.0),
     "hold":        ("nmos", 2.0, 1.0),
     "delay_n":     ("nmos", 0.42, 1.0),
     "delay_p":     ("pmos", 0.42, 1.0),
@@ -95,7 +96,7 @@ FLASH_COUNT       = 15
 
 # Devices that must stay saturated; the latch and logic switch
 SATURATED = [row[0] for row in comparator.PREAMP + comparator.COMMON_MODE if row[1] != "clamp"]
-BIAS_SATURATED = [row[0] for row in bias.DEVICES if row[1] != "delay_cap"]
+BIAS_SATURATED = [row[0] for row in bias.DEVICES if row[1] != "gate_cap"]
 
 # Devices that carry the signal at a full-scale input
 SIGNAL = ["input_vinp", "input_refp", "input_vinn", "input_refn", "tail_1", "tail_2", "load_p", "load_n",
@@ -158,12 +159,8 @@ def choose(kit):
 
 # ── simulation ────────────────────────────────────────────────
 
-def probe(name, unit, prefix="xdut"):
-    return f"@m.{prefix}.x{name}.m{kit_module().MODELS[unit.kind]['spice']}"
-
-
-def kit_module():
-    return get_kit(KIT)
+def probe(name, unit, kit, prefix="xdut"):
+    return f"@m.{prefix}.x{name}.m{kit.MODELS[unit.kind]['spice']}"
 
 
 def measure(k, name, expression):
@@ -214,15 +211,15 @@ def deck(corner, units, counts, kit):
         ]
         lines += measure(k, "output_p", "v(xdut.outp)") + measure(k, "output_n", "v(xdut.outn)")
         lines += measure(k, "vcmo", "v(vcmo)")
-        lines += measure(k, "static", " + ".join(f"abs({probe(name, units[role])}[id])" for name, role in
+        lines += measure(k, "static", " + ".join(f"abs({probe(name, units[role], kit)}[id])" for name, role in
                                                    (("load_p", "load"), ("load_n", "load"),
                                                     ("cm_input_sense", "cm_input"), ("cm_source", "load"))))
         for name in SATURATED:
-            path = probe(name, units[roles[name]])
+            path = probe(name, units[roles[name]], kit)
             for quantity in ("vds", "vdsat", "gm", "id"):
                 lines += measure(k, f"{quantity}:{name}", f"{path}[{quantity}]")
         for name in BIAS_SATURATED:
-            path = probe(name, units[bias_roles[name]], "xbias")
+            path = probe(name, units[bias_roles[name]], kit, "xbias")
             for quantity in ("vds", "vdsat"):
                 lines += measure(k, f"{quantity}:{name}", f"{path}[{quantity}]")
         for sign, label in ((1, "plus"), (-1, "minus")):
@@ -243,7 +240,7 @@ def deck(corner, units, counts, kit):
                 lines += (measure(k, f"full_{label}_p", "v(xdut.outp)")
                           + measure(k, f"full_{label}_n", "v(xdut.outn)"))
                 for name in SIGNAL:
-                    path = probe(name, units[roles[name]])
+                    path = probe(name, units[roles[name]], kit)
                     for quantity in ("vds", "vdsat", "id"):
                         lines += measure(k, f"full_{label}_{quantity}:{name}", f"{path}[{quantity}]")
 
@@ -269,9 +266,8 @@ def deck(corner, units, counts, kit):
 def run_corner(corner, units, counts, kit, folder):
     folder = Path(folder) / corner.name
     folder.mkdir(parents=True, exist_ok=True)
-    for name, build in (("lisfa_comparator", comparator.netlist), ("lisfa_bias", bias.netlist),
-                        ("lisfa_clock", lambda name, counts: clock.netlist(name))):
-        text = netlist.write(build(name, counts), units, kit)
+    for name in ("lisfa_comparator", "lisfa_bias", "lisfa_clock"):
+        text = netlist.write(SCHEMATICS[name](name, counts), units, kit)
         if name == "lisfa_comparator":
             try:
                 text = with_wiring(text, WIRING)
@@ -362,12 +358,17 @@ def check_settling(results):
     return Finding("settling", error <= SETTLE_ERROR, text)
 
 
+def window_margin(level):
+    """How far a common-mode level lies inside CM_WINDOW, V."""
+    return min(level - CM_WINDOW[0], CM_WINDOW[1] - level)
+
+
 def check_common_mode(results):
     entries = []
     for corner, by_comparator in results.items():
         for k, values in by_comparator.items():
             level = (values["output_p"] + values["output_n"]) / 2
-            entries.append((min(level - CM_WINDOW[0], CM_WINDOW[1] - level), level, corner, k))
+            entries.append((window_margin(level), level, corner, k))
     margin, level, corner, k = worst(entries, key=lambda entry: entry[0])
     text = f"{level:.3f} V at comparator {k}, {corner}, nearest the window {CM_WINDOW[0]} to {CM_WINDOW[1]} V"
     return Finding("output common mode", margin >= 0, text)
@@ -385,8 +386,7 @@ def check_full_scale(results):
                 if f"full_{label}_p" not in values:
                     continue
                 level = (values[f"full_{label}_p"] + values[f"full_{label}_n"]) / 2
-                margin = min(level - CM_WINDOW[0], CM_WINDOW[1] - level)
-                entries.append((margin, f"common mode {level:.3f} V", corner, k, label))
+                entries.append((window_margin(level), f"common mode {level:.3f} V", corner, k, label))
                 for name in SIGNAL:
                     current = abs(values[f"full_{label}_id:{name}"])
                     if current < OFF_FRACTION * abs(values[f"id:{name}"]):
@@ -406,7 +406,7 @@ def check_vcmo(results):
     entries = []
     for corner, by_comparator in results.items():
         level = next(iter(by_comparator.values()))["vcmo"]
-        entries.append((min(level - CM_WINDOW[0], CM_WINDOW[1] - level), level, corner))
+        entries.append((window_margin(level), level, corner))
     margin, level, corner = worst(entries, key=lambda entry: entry[0])
     return Finding("vcmo", margin >= VCMO_SPARE,
                    f"{level:.3f} V at {corner}, {1e3 * margin:.0f} mV inside the window "

@@ -10,7 +10,7 @@ import shutil
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -58,6 +58,7 @@ class Corner:
     temp:    float     # C
     res:     str = "typical"   # resistor corner: typical, high or low
     cap:     str = "typical"
+    params:  dict = field(default_factory=dict, compare=False, hash=False)   # the corner's .params
 
 
 def is_number(value):
@@ -97,7 +98,11 @@ def read_corners(path=LIMITS):
         for key, value in extremes.items():
             if value not in ("typical", "high", "low"):
                 raise TableError(f"limits file {path}: corner {name} has {key} {value!r}, not high or low")
-        corners.append(Corner(name, row["process"], float(row["vdd"]), float(row["temp"]), **extremes))
+        params = row.get("params", {})
+        if not isinstance(params, dict):
+            raise TableError(f"limits file {path}: corner {name} has params {params!r}, not a table")
+        corners.append(Corner(name, row["process"], float(row["vdd"]), float(row["temp"]), **extremes,
+                              params=dict(params)))
 
     names = [corner.name for corner in corners]
     doubled = sorted({name for name in names if names.count(name) > 1})
