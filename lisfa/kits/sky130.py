@@ -34,6 +34,13 @@ LAYER_NAMES = {
     "met1_txt": "met1.label",
     "via":      "via.drawing",
     "met2":     "met2.drawing",
+    "via2":     "via2.drawing",
+    "met3":     "met3.drawing",
+    "met3_pin": "met3.pin",
+    "met3_txt": "met3.label",
+    "via3":     "via3.drawing",
+    "met4":     "met4.drawing",
+    "lvtn":     "lvtn.drawing",
 }
 
 
@@ -120,6 +127,25 @@ RULES = {
     "met2_via_end":            0.085,
     "met2_width":              0.14,
     "met2_spacing":            0.14,
+    "via2_size":               0.20,
+    "via2_spacing":            0.20,
+    "met2_via2_enclosure":     0.04,
+    "met2_via2_end":           0.085,
+    "met3_via2_enclosure":     0.065,
+    "met3_via2_end":           0.085,
+    "met3_width":              0.30,
+    "met3_spacing":            0.30,
+    "via3_size":               0.20,
+    "met3_via3_enclosure":     0.06,
+    "met3_via3_end":           0.09,
+    "met4_via3_enclosure":     0.065,
+    "met4_via3_end":           0.085,
+    "met4_width":              0.30,
+    "met4_spacing":            0.30,
+    "lvtn_width":              0.38,
+    "lvtn_spacing":            0.38,
+    "lvtn_gate_enclosure":     0.18,
+    "lvtn_fet_spacing":        0.415,
     "implant_enclosure":       0.125,
     "implant_width":           0.38,
     "nwell_enclosure":         0.18,
@@ -146,6 +172,7 @@ RING_WIDTH    = 0.41     # tap band, licon plus 0.12 each side
 RING_PITCH    = 0.36     # licon and mcon pitch along a ring
 SLOT_SPACING  = 0.52     # between res_high_po contact slots
 RES_GAP       = 0.50     # between resistor bodies
+LEVEL_PITCH   = 0.50     # between stacked gate pads, pad height plus li spacing
 
 
 # ── device map ────────────────────────────────────────────────
@@ -164,9 +191,9 @@ MODELS = {
     "pmos_lvt": {"spice": "sky130_fd_pr__pfet_01v8_lvt", "hdl21": "PMOS_1p8V_LOW", "implant": "psdm", "min_l": 0.35},
 }
 
-# Kinds that the row drawing can place; the low-threshold kinds need
-# the lvtn marker, which it does not draw yet
-DRAWN = ("nmos", "pmos")
+# Low-threshold kinds get the lvtn marker around their row
+DRAWN = ("nmos", "pmos", "nmos_lvt", "pmos_lvt")
+LOW_THRESHOLD = ("nmos_lvt", "pmos_lvt")
 
 # res_high_po comes in these body widths only, one model each
 RESISTOR_WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
@@ -267,6 +294,7 @@ class MosRow:
     pad_bottom: tuple       # y range of bottom gate pads, nm
     mcon_y:    list         # y centres of mcons in each column, nm
     extent:    kdb.Box      # everything drawn, nm
+    levels:    dict = None  # (side, level) -> y range of that pad level, nm
 
 
 def row_width(unit, fingers):
@@ -274,12 +302,22 @@ def row_width(unit, fingers):
     return nm(SD_WIDTH) * (fingers + 1) + nm(unit.l) * fingers
 
 
-def draw_mos_row(painter, unit, x0, y0, pads, contacts=None):
+def pad_range(unit, y0, side, level):
+    """y range of the gate pads of one level on one side, nm."""
+    w, gap, height = nm(unit.w), nm(PAD_GAP), nm(PAD_HEIGHT)
+    step = level * nm(LEVEL_PITCH)
+    if side == "top":
+        return (y0 + w + gap + step, y0 + w + gap + step + height)
+    return (y0 - gap - step - height, y0 - gap - step)
+
+
+def draw_mos_row(painter, unit, x0, y0, pads, contacts=None, levels=None):
     """One diffusion strip of len(pads) gate fingers. pads[i] is 'top' or
-    'bottom': the side on which finger i gets its poly contact. Every
-    source and drain is contacted unless contacts says otherwise, which
-    leaves the node between two stacked gates bare. Returns the geometry
-    for routing."""
+    'bottom': the side on which finger i gets its poly contact, and
+    levels[i] how many pad pitches further out, so that each gate net of
+    a side has a strap of its own. Every source and drain is contacted
+    unless contacts says otherwise, which leaves the node between two
+    stacked gates bare. Returns the geometry for routing."""
     check_unit(unit)
     if unit.kind not in DRAWN:
         raise GeneratorError(f"the row drawing has no {unit.kind} yet")
@@ -295,12 +333,15 @@ def draw_mos_row(painter, unit, x0, y0, pads, contacts=None):
     diff = kdb.Box(x0, y0, x0 + length, y0 + w)
     put("diff", diff)
 
-    # implant and well
+    # implant, well and threshold marker
     enclosure = nm(r["implant_enclosure"])
     put(MODELS[unit.kind]["implant"], diff.enlarged(enclosure, enclosure))
-    if unit.kind == "pmos":
+    if unit.kind.startswith("pmos"):
         well = nm(r["nwell_enclosure"])
         put("nwell", diff.enlarged(well, well))
+    if unit.kind in LOW_THRESHOLD:
+        marker = nm(r["lvtn_gate_enclosure"])
+        put("lvtn", diff.enlarged(marker, marker))
 
     # source and drain columns
     licon, mcon = nm(r["licon_size"]), nm(r["mcon_size"])
@@ -325,36 +366,41 @@ def draw_mos_row(painter, unit, x0, y0, pads, contacts=None):
                             xc + nm(SD_METAL) // 2, mcon_y[-1] + mcon // 2 + end))
 
     # gate fingers and pads
-    gap, height = nm(PAD_GAP), nm(PAD_HEIGHT)
     endcap = nm(r["poly_endcap"])
     pad_width = max(l, licon + 2 * nm(r["licon_poly_enclosure"]))
-    pad_top = (y0 + w + gap, y0 + w + gap + height)
-    pad_bottom = (y0 - gap - height, y0 - gap)
+    levels = levels if levels is not None else [0] * fingers
+    if len(levels) != fingers or any(not isinstance(level, int) or level < 0 for level in levels):
+        raise GeneratorError("a MOS row needs one pad level from 0 for each finger")
     fingers_x = [x0 + sd + l // 2 + i * pitch for i in range(fingers)]
-    npc_x = {"top": [], "bottom": []}
-    for xc, side in zip(fingers_x, pads):
+    npc = {"top": [], "bottom": []}
+    ranges = {}
+    for xc, side, level in zip(fingers_x, pads, levels):
         if side not in ("top", "bottom"):
             raise GeneratorError(f"gate pad side {side!r} is neither top nor bottom")
-        low, high = pad_bottom if side == "bottom" else pad_top
+        low, high = pad_range(unit, y0, side, level)
+        ranges[(side, level)] = (low, high)
         bottom = low if side == "bottom" else y0 - endcap
         top = high if side == "top" else y0 + w + endcap
         put("poly", kdb.Box(xc - l // 2, bottom, xc + l // 2, top))
         put("poly", kdb.Box(xc - pad_width // 2, low, xc + pad_width // 2, high))
         put("licon", rect(xc, (low + high) // 2, licon, licon))
         put("li", kdb.Box(xc - licon // 2, low, xc + licon // 2, high))
-        npc_x[side].append(xc)
+        npc[side].append((xc, (low + high) // 2))
 
-    # npc strip over each row of poly contacts
+    # npc over every poly contact of a side, one box
     grow = licon // 2 + nm(r["npc_licon_enclosure"])
-    for side, xs in npc_x.items():
-        if not xs:
+    for side, points in npc.items():
+        if not points:
             continue
-        low, high = pad_bottom if side == "bottom" else pad_top
-        yc = (low + high) // 2
-        put("npc", kdb.Box(min(xs) - grow, yc - grow, max(xs) + grow, yc + grow))
+        xs, ys = [x for x, _ in points], [y for _, y in points]
+        put("npc", kdb.Box(min(xs) - grow, min(ys) - grow, max(xs) + grow, max(ys) + grow))
 
-    extent = kdb.Box(x0, pad_bottom[0], x0 + length, pad_top[1])
-    return MosRow(diff, regions, fingers_x, pad_top, pad_bottom, mcon_y, extent)
+    pad_top = pad_range(unit, y0, "top", 0)
+    pad_bottom = pad_range(unit, y0, "bottom", 0)
+    low = min([pad_bottom[0]] + [span[0] for span in ranges.values()])
+    high = max([pad_top[1]] + [span[1] for span in ranges.values()])
+    extent = kdb.Box(x0, low, x0 + length, high)
+    return MosRow(diff, regions, fingers_x, pad_top, pad_bottom, mcon_y, extent, ranges)
 
 
 # ── res_high_po drawing ───────────────────────────────────────

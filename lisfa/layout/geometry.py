@@ -50,4 +50,8 @@ class Painter:
     def label(self, metal, box, text):
         """Pin shape and text for a port, on the metal of the wire."""
         self.box(f"{metal}_pin", box)
+        self.text(metal, box, text)
+
+    def text(self, metal, box, text):
+        """Net name on a wire that is no port."""
         self.cell.shapes(self.index(f"{metal}_txt")).insert(kdb.Text(text, kdb.Trans(box.center())))

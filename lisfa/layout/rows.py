@@ -32,9 +32,11 @@ class Row:
 
 @dataclass
 class Routed:
-    extent: kdb.Box   # everything drawn, nm
-    stubs:  list      # (layer, side, x, (low, high)) stubs that the ring meets
-    spines: dict      # (side, net) -> met1 box of each spine
+    extent: kdb.Box      # everything drawn, nm
+    stubs:  list         # (layer, side, x, (low, high)) stubs that the ring meets
+    spines: dict         # (side, net) -> met1 box of each spine
+    taps:   dict = None  # tap number -> met1 box, for a resistor string
+    straps: list = None  # met2 straps that tie dummy bodies, for a resistor string
 
 
 def dummy_pads(row):

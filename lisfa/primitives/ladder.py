@@ -70,8 +70,14 @@ def placement(params):
     return places
 
 
-def layout(painter, kit, unit, params):
+def layout(painter, kit, unit, params, names=None, pins=True):
+    """The string in one or two columns. names gives the net of each tap
+    for its label, TAPk by default; without pins the labels are text
+    only, for a string inside a larger cell."""
     check(params)
+    names = names if names is not None else taps(params)
+    if len(names) != params.segments + 1:
+        raise GeneratorError(f"{len(names)} tap names for a string of {params.segments} segments")
     if not kit.is_resistor(unit):
         raise GeneratorError(f"role {params.role} maps to a {unit.kind}, not a resistor")
     rules = kit.RULES
@@ -110,12 +116,16 @@ def layout(painter, kit, unit, params):
         labels[k] = strap
     label = nm(rules["mcon_size"]) + 2 * nm(rules["met1_mcon_end"])
     for k, box in labels.items():
-        painter.label("met1", rect(box.center().x, box.center().y, label, label), f"TAP{k}")
+        mark = rect(box.center().x, box.center().y, label, label)
+        if pins:
+            painter.label("met1", mark, names[k])
+        else:
+            painter.text("met1", mark, names[k])
 
     # dummies tied to the body: heads joined on met2, outer head to the ring
     via = nm(rules["via_size"])
     strap = nm(STRAP)
-    stubs = []
+    stubs, straps = [], []
     for column in range(columns):
         outer = "left" if column == 0 else "right"
         dummy_rows = list(range(params.dummies)) + list(range(params.dummies + params.fold, rows))
@@ -124,9 +134,11 @@ def layout(painter, kit, unit, params):
             y = resistor.body.center().y
             for pad in resistor.heads:
                 painter.box("via", rect(pad.center().x, y, via, via))
-            painter.box("met2", kdb.Box(resistor.heads[0].center().x - strap // 2, y - strap // 2,
-                                        resistor.heads[1].center().x + strap // 2, y + strap // 2))
+            tie = kdb.Box(resistor.heads[0].center().x - strap // 2, y - strap // 2,
+                          resistor.heads[1].center().x + strap // 2, y + strap // 2)
+            painter.box("met2", tie)
+            straps.append(tie)
             pad = resistor.heads[0] if outer == "left" else resistor.heads[1]
             x = pad.left if outer == "left" else pad.right
             stubs.append(("met1", outer, x, (pad.bottom, pad.top)))
-    return Routed(painter.cell.bbox(), stubs, {})
+    return Routed(painter.cell.bbox(), stubs, {}, labels, straps)

@@ -31,17 +31,18 @@ BIAS_UNITS    = 5         # tail units in the bias diode
 TAIL_CURRENT  = 8e-6      # A, each input pair
 SINK_CURRENT  = 1e-6      # A, each output sink at balance
 CM_CURRENT    = 4e-6      # A, common-mode loop tail
-LOAD_UNITS    = 2         # load units in the bias diode
+LOAD_UNITS    = 4         # load units in the bias diode
 MIRROR_UNITS  = 3         # tail units that draw the load diode's current
 GAIN_DESIGN   = 14.0      # dB at comparator 8, tt
 INPUT_SIGMA   = 2.6e-3    # V, input-referred share of the four input devices
+SENSE_UNITS   = 4         # series res_high_po units in each sense resistor
 WIRING        = 50e-15    # F on each preamplifier output, the layout's allowance
 
 # Unit geometry of each role, um
 UNITS = {
-    "input":       ("nmos", 2.0, 1.0),
+    "input":       ("nmos", 2.5, 1.0),
     "tail":        ("nmos", 8.0, 1.0),
-    "load":        ("pmos", 4.0, 2.0),
+    "load":        ("pmos", 2.0, 2.0),
     "sink":        ("nmos", 0.42, 8.0),
     "cm_input":    ("nmos", 1.0, 2.0),
     "clamp":       ("nmos_lvt", 4.0, 0.5),
@@ -65,7 +66,7 @@ UNITS = {
 
 # Unit counts that no current or gain sets
 FIXED = {
-    "cm_input_sense": 1, "cm_input_reference": 1, "cm_source": 1, "sink_diode": 2, "clamp_p": 4, "clamp_n": 4,
+    "cm_input_sense": 1, "cm_input_reference": 1, "cm_source": 2, "sink_diode": 2, "clamp_p": 4, "clamp_n": 4,
     "latch_tail": 2, "latch_input_p": 2, "latch_input_n": 2,
     "latch_cross_np": 1, "latch_cross_nn": 1, "latch_cross_pp": 1, "latch_cross_pn": 1,
     "reset_xn": 1, "reset_xp": 1, "reset_p1": 1, "reset_p2": 1,
@@ -132,7 +133,9 @@ def choose(kit):
     # input devices from their share of the offset budget
     units = {role: kit.Unit(kind, w, l) for role, (kind, w, l) in UNITS.items() if l is not None}
     one = sigma_vth(units["input"])
-    counts["input_vinp"] = math.ceil((2 * one / INPUT_SIGMA) ** 2)
+    # an even count, so that each row of the common-centroid array
+    # holds every input device twice
+    counts["input_vinp"] = 2 * math.ceil((2 * one / INPUT_SIGMA) ** 2 / 2)
     for name in ("input_refp", "input_vinn", "input_refn"):
         counts[name] = counts["input_vinp"]
 
@@ -146,9 +149,9 @@ def choose(kit):
     resistance = 10 ** (GAIN_DESIGN / 20) / (gm_over_id * TAIL_CURRENT / 2)
     kind, width, _ = UNITS["sense"]
     heads = ladder_hand(kit.Unit(kind, width, 1.0))[1]
-    length = round((resistance - heads) * width / 325.0 / 0.05) * 0.05
+    length = round((resistance / SENSE_UNITS - heads) * width / 325.0 / 0.05) * 0.05
     units["sense"] = kit.Unit(kind, width, round(length, 2))
-    counts["sense_p"] = counts["sense_n"] = 1
+    counts["sense_p"] = counts["sense_n"] = SENSE_UNITS
 
     for name in ("buffer_xn_p", "buffer_xn_n", "buffer_bn_p", "buffer_bn_n", "buffer_xp_p", "buffer_xp_n",
                  "buffer_bp_p", "buffer_bp_n", "nand_out_pa", "nand_out_pb", "nand_out_na", "nand_out_nb",
