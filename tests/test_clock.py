@@ -1,14 +1,17 @@
 # ──────────────────────────────────────────────────────────────
-# test_clock.py   order and length of the flash clock phases
+# test_clock.py   phases, floorplan and layout of the flash clock
 # ──────────────────────────────────────────────────────────────
 
 import re
 
+import klayout.db as kdb
 import pytest
 
 from lisfa import build, ngspice
-from lisfa.kits import sky130
-from lisfa.quantizer import loaded
+from lisfa.kits import get_kit, sky130
+from lisfa.layout import blocks
+from lisfa.layout.geometry import Painter
+from lisfa.quantizer import clock, flash, loaded, maps
 
 RISE, FALL = 1e-9, 21e-9     # s, CLK edges
 LOAD       = 15              # comparators on each phase
@@ -67,3 +70,65 @@ def test_phase_order(cell, corner, tmp_path):
     # with at least 10 ns of tracking left before the next rising edge
     assert FALL < times["equalize_on"] < FALL + 0.5e-9
     assert FALL + 5.5e-9 < times["equalize_off"] < FALL + 10e-9
+
+
+# ── floorplan ─────────────────────────────────────────────────
+
+def test_floorplan_places_every_unit():
+    blocks.count_fingers(clock.FLOORPLAN, clock.netlist("lisfa_clock"))
+
+
+def test_schematic_holds_the_dummies():
+    circuit = clock.netlist("lisfa_clock")
+    devices = {device.name: device for device in circuit.devices}
+    drawn = blocks.dummies(clock.FLOORPLAN, circuit)
+    assert drawn
+    for name, role, nodes in drawn:
+        assert devices[name].role == role and devices[name].nodes == nodes
+
+
+# ── layout ────────────────────────────────────────────────────
+
+METALS = ["li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4"]
+
+
+@pytest.fixture(scope="module")
+def drawn():
+    kit = get_kit("sky130")
+    units, counts = maps.read("sky130")
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    painter = Painter(layout.create_cell("lisfa_clock"), kit.read_layer_map())
+    trunks = clock.layout(painter, kit, flash.device_map(kit, units), counts)
+    return painter, trunks
+
+
+def test_ports_run_the_full_height(drawn):
+    painter, trunks = drawn
+    extent = painter.cell.bbox()
+    for net in clock.PORTS:
+        x, low, high, *_ = next(piece for piece in trunks[net] if piece[4] == "main")
+        assert low - extent.bottom <= 100 and extent.top - high <= 100, net
+
+
+def test_trunks_of_two_nets_never_meet(drawn):
+    """Metal from li to met4 extracted alone: each trunk piece must sit
+    on a metal net of its own name, so that a shared track shows up
+    here before LVS."""
+    painter, trunks = drawn
+    extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(painter.layout, painter.cell, []))
+    layers = {name: extractor.make_layer(painter.index(name), name) for name in METALS}
+    for name in METALS:
+        extractor.connect(layers[name])
+    for lower, cut, upper in zip(METALS[0::2], METALS[1::2], METALS[2::2]):
+        extractor.connect(layers[lower], layers[cut])
+        extractor.connect(layers[cut], layers[upper])
+    extractor.extract_netlist()
+    names = {}
+    for net, pieces in trunks.items():
+        for x, low, high, *_ in pieces:
+            found = extractor.probe_net(layers["met3"], kdb.Point(x, (low + high) // 2))
+            assert found is not None, net
+            names.setdefault(found.cluster_id, set()).add(net)
+    shorted = sorted(" ".join(sorted(nets)) for nets in names.values() if len(nets) > 1)
+    assert not shorted, shorted

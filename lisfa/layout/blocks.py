@@ -19,6 +19,7 @@ CHANNEL_GAP   = 0.20     # outer gate pads to the first track
 ROW_GAP       = 0.30     # one row's channel to the next row's
 BLOCK_GAP     = 1.20     # between blocks side by side
 RING_CLEAR    = 0.55     # blocks to the ring's tap
+TIER_GAP      = 0.60     # between tiers of blocks inside one ring
 BAND_GAP      = 1.40     # ring to ring, clears a well
 WELL_GAP      = 2.00     # between two n+ rings, clears both wells
 TRUNK_WIDTH   = 0.34     # met3, takes via2
@@ -27,6 +28,10 @@ TRUNK_MARGIN  = 0.20     # via2 centre to a track end
 TRUNK_LENGTH  = 0.80     # least met3 length, for its area rule
 PATCH         = 0.38     # met2 under a via2 on a ring
 BRIDGE_REACH  = 1.50     # a piece beyond its tracks, for its bridge
+
+# Ring contacts at three times the least pitch: the extracted supply
+# network then has a third of the nodes, which the benches simulate.
+RING_CONTACT_PITCH = 1.08
 
 
 # ── floorplan ─────────────────────────────────────────────────
@@ -47,9 +52,13 @@ class Resistors:
 
 @dataclass(frozen=True)
 class Band:
-    ring:   str          # p+ or n+
-    body:   str          # net of the ring and of dummy gates
-    blocks: tuple
+    ring:  str           # p+ or n+
+    body:  str           # net of the ring and of dummy gates
+    tiers: tuple         # tiers bottom up, each its blocks left to right
+
+    @property
+    def blocks(self):
+        return [block for tier in self.tiers for block in tier]
 
 
 @dataclass
@@ -399,62 +408,69 @@ def draw(painter, kit, device_map, circuit, plan, through, probes=(), right=()):
     layout = painter.cell.layout()
 
     # every block drawn once, at its own origin
-    bands = []
+    drawn_tiers = []
     for band in plan:
         band_kind(band)
-        drawn_blocks = []
-        for block in band.blocks:
-            child = layout.create_cell(f"{painter.cell.name}_{block.name}")
-            local = type(painter)(child, painter.layers)
-            if isinstance(block, Resistors):
-                unit = device_map[devices[block.chain[0]].role]
-                drawn = draw_resistor_block(local, kit, unit, block, devices, contacted, band.body)
-            else:
-                rows = [[fingers(tokens, devices, band.body) for tokens in segments(row)] for row in block.rows]
-                unit = block_unit(block, rows, devices, device_map)
-                drawn = draw_mos_block(local, kit, unit, rows, contacted)
-            drawn_blocks.append((child, drawn))
-        bands.append(drawn_blocks)
+        tiers = []
+        for tier in band.tiers:
+            drawn_blocks = []
+            for block in tier:
+                child = layout.create_cell(f"{painter.cell.name}_{block.name}")
+                local = type(painter)(child, painter.layers)
+                if isinstance(block, Resistors):
+                    unit = device_map[devices[block.chain[0]].role]
+                    drawn = draw_resistor_block(local, kit, unit, block, devices, contacted, band.body)
+                else:
+                    rows = [[fingers(tokens, devices, band.body) for tokens in segments(row)] for row in block.rows]
+                    unit = block_unit(block, rows, devices, device_map)
+                    drawn = draw_mos_block(local, kit, unit, rows, contacted)
+                drawn_blocks.append((child, drawn))
+            tiers.append(drawn_blocks)
+        drawn_tiers.append(tiers)
     gap = nm(BLOCK_GAP)
     cell_width = max(sum(drawn.extent.width() for _, drawn in drawn_blocks) + gap * (len(drawn_blocks) - 1)
-                     for drawn_blocks in bands)
+                     for tiers in drawn_tiers for drawn_blocks in tiers)
 
-    # bands bottom up, the spare width shared out between the blocks;
-    # tracks reach halfway to the next block or to the band's edge
+    # tiers bottom up, the spare width shared out between the blocks;
+    # tracks reach halfway to the next block or to the ring
     tracks, rings = [], []
     y = 0
     clear = nm(RING_CLEAR)
-    for band_number, (band, drawn_blocks) in enumerate(zip(plan, bands)):
-        used = sum(drawn.extent.width() for _, drawn in drawn_blocks)
-        spare = (cell_width - used) // len(drawn_blocks) if len(drawn_blocks) > 1 else 0
-        spacing = snap((cell_width - used) // (len(drawn_blocks) - 1)) if len(drawn_blocks) > 1 else 0
-        x, height = 0, max(drawn.extent.height() for _, drawn in drawn_blocks)
-        limits = []
-        for number, (child, drawn) in enumerate(drawn_blocks):
-            shift = kdb.Trans(x - drawn.extent.left, y - drawn.extent.bottom)
-            painter.cell.insert(kdb.CellInstArray(child.cell_index(), shift))
-            placed = drawn.extent.transformed(shift)
-            left_limit = snap(-clear // 2) if number == 0 else limits[-1][1] + nm(kit.RULES["met2_spacing"])
-            right_limit = (cell_width + clear // 2 if number == len(drawn_blocks) - 1
-                           else snap(placed.right + spacing // 2 - nm(kit.RULES["met2_spacing"]) // 2))
-            limits.append((left_limit, right_limit))
-            for track in drawn.tracks:
-                low, high = track.low + shift.disp.x, track.high + shift.disp.x
-                moved = Track(track.net, track.y + shift.disp.y, min(low, left_limit), max(high, right_limit))
-                if moved.low < low:
-                    painter.box("met2", kdb.Box(moved.low, moved.y - nm(TRACK_WIDTH) // 2, low,
-                                                moved.y + nm(TRACK_WIDTH) // 2))
-                if moved.high > high:
-                    painter.box("met2", kdb.Box(high, moved.y - nm(TRACK_WIDTH) // 2, moved.high,
-                                                moved.y + nm(TRACK_WIDTH) // 2))
-                tracks.append(moved)
-            x = placed.right + spacing
-        inner = kdb.Box(0, y, cell_width, y + height)
-        ring = guardring.draw_ring(painter, kit, inner.enlarged(clear, clear), band.ring, band.body)
+    spacing_rule = nm(kit.RULES["met2_spacing"])
+    for band_number, (band, tiers) in enumerate(zip(plan, drawn_tiers)):
+        bottom = y
+        for drawn_blocks in tiers:
+            used = sum(drawn.extent.width() for _, drawn in drawn_blocks)
+            spacing = snap((cell_width - used) // (len(drawn_blocks) - 1)) if len(drawn_blocks) > 1 else 0
+            x, height = 0, max(drawn.extent.height() for _, drawn in drawn_blocks)
+            limits = []
+            for number, (child, drawn) in enumerate(drawn_blocks):
+                shift = kdb.Trans(x - drawn.extent.left, y - drawn.extent.bottom)
+                painter.cell.insert(kdb.CellInstArray(child.cell_index(), shift))
+                placed = drawn.extent.transformed(shift)
+                left_limit = snap(-clear // 2) if number == 0 else limits[-1][1] + spacing_rule
+                right_limit = (cell_width + clear // 2 if number == len(drawn_blocks) - 1
+                               else snap(placed.right + spacing // 2 - spacing_rule // 2))
+                limits.append((left_limit, right_limit))
+                for track in drawn.tracks:
+                    low, high = track.low + shift.disp.x, track.high + shift.disp.x
+                    moved = Track(track.net, track.y + shift.disp.y, min(low, left_limit), max(high, right_limit))
+                    half = nm(TRACK_WIDTH) // 2
+                    if moved.low < low:
+                        painter.box("met2", kdb.Box(moved.low, moved.y - half, low, moved.y + half))
+                    if moved.high > high:
+                        painter.box("met2", kdb.Box(high, moved.y - half, moved.high, moved.y + half))
+                    tracks.append(moved)
+                x = placed.right + spacing
+            y += height + nm(TIER_GAP)
+        y -= nm(TIER_GAP)
+        inner = kdb.Box(0, bottom, cell_width, y)
+        ring = guardring.draw_ring(painter, kit, inner.enlarged(clear, clear), band.ring, band.body,
+                                   RING_CONTACT_PITCH)
         rings.append(ring)
         following = plan[band_number + 1].ring if band_number + 1 < len(plan) else None
         band_gap = nm(WELL_GAP) if band.ring == following == "n+" else nm(BAND_GAP)
-        y = ring.outer.top + band_gap + clear + nm(kit.RING_WIDTH) + nm(kit.RING_PITCH)
+        y = ring.outer.top + band_gap + clear + nm(kit.RING_WIDTH) + nm(RING_CONTACT_PITCH)
     painter.cell.flatten(-1, True)
     return join(painter, kit, tracks, rings, ports, set(through), set(probes), set(right))
 

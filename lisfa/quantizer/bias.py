@@ -2,6 +2,8 @@
 # bias.py   tail, load and output common-mode bias of the flash
 # ──────────────────────────────────────────────────────────────
 
+from lisfa.layout import blocks
+from lisfa.layout.blocks import Band, Block, Resistors
 from lisfa.netlist.circuit import Circuit
 from lisfa.quantizer.comparator import check_counts, parallel, series
 
@@ -37,4 +39,30 @@ def netlist(name, counts):
         parallel(circuit, device, role, counts[device], nodes)
     for device, role, first, last, body in DIVIDER:
         series(circuit, device, role, counts[device], first, last, body)
+    for device, role, nodes in blocks.dummies(FLOORPLAN, circuit):
+        circuit.add(device, role, *nodes)
     return circuit
+
+
+# ── floorplan ─────────────────────────────────────────────────
+# The divider string, the tail-unit diode with its mirror, and the
+# VCMO capacitor share one p+ ring; the load diode sits in the n-well
+# above. The diode's single units stand at the diffusion's ends.
+FLOORPLAN = [
+    Band("p+", "VSS", ((
+        Resistors("divider", tuple([f"divider_top_{k}" for k in range(6)]
+                                   + [f"divider_bottom_{k}" for k in range(13)]), fold=19),
+        Block("mirror", ("dummy bias_mirror bias_diode bias_diode bias_mirror bias_mirror "
+                         "bias_diode bias_diode bias_diode dummy",)),
+        Block("capacitor", ("vcmo_cap",)),
+    ),)),
+    Band("n+", "VDD", ((
+        Block("load", ("dummy bias_load bias_load bias_load bias_load dummy",)),
+    ),)),
+]
+
+THROUGH = ["IBIAS", "VBP", "VCMO", "VDD", "VSS"]
+
+
+def layout(painter, kit, device_map, counts, name="lisfa_bias"):
+    return blocks.draw(painter, kit, device_map, netlist(name, counts), FLOORPLAN, THROUGH)

@@ -2,6 +2,8 @@
 # clock.py   latch, isolation and equalising clocks of the flash
 # ──────────────────────────────────────────────────────────────
 
+from lisfa.layout import blocks
+from lisfa.layout.blocks import Band, Block, Resistors
 from lisfa.netlist.circuit import Circuit
 from lisfa.quantizer.comparator import series
 
@@ -64,4 +66,46 @@ def netlist(name):
         circuit.add(device, role, d, g, s, b, count=units)
     device, role, first, last, body, units = DELAY
     series(circuit, device, role, units, first, last, body)
+    for device, role, nodes in blocks.dummies(FLOORPLAN, circuit):
+        circuit.add(device, role, *nodes)
     return circuit
+
+
+# ── floorplan ─────────────────────────────────────────────────
+# One p+ ring holds the RC resistor with the long-channel NMOS beside
+# it, and above them the logic NMOS; the n+ ring holds the PMOS. Each
+# NMOS block sits under the PMOS block of the same gates, left to
+# right the delay inverter, the phase gates, the latch driver and the
+# chain, so that one trunk reaches the tracks of a net in both rings.
+# Each row lists one finger per device unit; | starts a new diffusion.
+FLOORPLAN = [
+    Band("p+", "VSS", (
+        (Block("delay_n", ("delay_1_n",)),
+         Resistors("delay", ("delay_0",), fold=1)),
+        (Block("delay_cap", ("delay_cap",)),
+         Block("equalize_n", ("delay_2_n equalize_nb equalize_na equalize_na equalize_nb "
+                              "equalize_nb equalize_na equalize_na equalize_nb",)),
+         Block("isolate_n", ("stage_11_n isolate_nb isolate_na isolate_na isolate_nb "
+                             "isolate_nb isolate_na isolate_na isolate_nb",)),
+         Block("latch_n", ("stage_6_n stage_7_n stage_7_n " + "latch_n " * 8 + "| stage_9_n stage_10_n",)),
+         Block("chain_n", ("stage_2_n stage_1_n stage_1_n stage_1_n | stage_3_n stage_4_n | stage_5_n",))),
+    )),
+    Band("n+", "VDD", (
+        (Block("delay_p", ("delay_1_p",)),
+         Block("phase_p", ("delay_2_p delay_2_p equalize_pa equalize_pb equalize_pb equalize_pa "
+                           "equalize_pa equalize_pb equalize_pb equalize_pa isolate_pa isolate_pb "
+                           "isolate_pb isolate_pa isolate_pa isolate_pb isolate_pb isolate_pa "
+                           "stage_11_p stage_11_p",)),
+         Block("latch_p", ("stage_6_p stage_6_p " + "stage_7_p " * 4 + "latch_p " * 16
+                           + "stage_9_p stage_9_p stage_10_p stage_10_p",)),
+         Block("chain_p", ("stage_1_p " * 6 + "stage_2_p stage_2_p stage_3_p stage_3_p "
+                           "stage_4_p stage_4_p stage_5_p stage_5_p",))),
+    )),
+]
+
+# Nets that run the full height, so that the clock abuts a column
+THROUGH = ["CLK", "LATCH", "ISOLATE", "EQUALIZEB", "VDD", "VSS"]
+
+
+def layout(painter, kit, device_map, counts, name="lisfa_clock"):
+    return blocks.draw(painter, kit, device_map, netlist(name), FLOORPLAN, THROUGH)

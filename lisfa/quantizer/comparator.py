@@ -141,48 +141,46 @@ def netlist(name, counts):
 
 
 # ── floorplan ─────────────────────────────────────────────────
-# Bands from the bottom: the output sinks and sense resistors, the
-# input array with the clamps, the tails and the loop's pair, the
-# StrongARM's NMOS side, then the n-well with the switches, the loads
-# and the StrongARM's PMOS side. Each row lists one finger per device
-# unit, left to right; | starts a new diffusion.
+# Rings from the bottom: the output sinks; the input array and its
+# clamps under the tails, the loop's pair and the hold capacitors; the
+# sense resistors and the StrongARM's NMOS side; then the n-well with
+# the switches, the StrongARM's PMOS side and the loads. No ring
+# is taller than twice the 15 um that latch-up allows from a tap. Each
+# row lists one finger per device unit, left to right; | starts a new
+# diffusion.
 FLOORPLAN = [
     Band("p+", "VSS", (
-        Block("sink", ("dummy sink_p sink_p dummy",
-                       "dummy sink_diode sink_diode dummy",
-                       "dummy sink_n sink_n dummy")),
+        (Block("sink", ("dummy sink_p sink_p dummy",
+                        "dummy sink_diode sink_diode dummy",
+                        "dummy sink_n sink_n dummy")),),
     )),
     Band("p+", "VSS", (
-        Block("input", ("dummy input_vinp input_refn input_vinn input_refp input_refp input_vinn input_refn "
-                        "input_vinp input_vinp input_refn input_vinn input_refp input_refp input_vinn "
-                        "input_refn input_vinp dummy",)),
-        Block("clamp", ("dummy clamp_p clamp_n clamp_n clamp_p clamp_p clamp_n clamp_n clamp_p dummy",)),
+        (Block("input", ("dummy input_vinp input_refn input_vinn input_refp input_refp input_vinn input_refn "
+                         "input_vinp input_vinp input_refn input_vinn input_refp input_refp input_vinn "
+                         "input_refn input_vinp dummy",)),
+         Block("clamp", ("dummy clamp_p clamp_n clamp_n clamp_p clamp_p clamp_n clamp_n clamp_p dummy",))),
+        (Block("tail", ("dummy tail_1 tail_1 tail_2 tail_2 cm_tail cm_tail tail_2 tail_2 tail_1 tail_1 dummy",)),
+         Block("common_mode", ("dummy cm_input_sense cm_input_reference dummy",)),
+         Block("hold", ("dummy hold_p hold_n dummy",))),
     )),
     Band("p+", "VSS", (
-        Block("tail", ("dummy tail_1 tail_1 tail_2 tail_2 cm_tail cm_tail tail_2 tail_2 tail_1 tail_1 dummy",)),
-        Block("common_mode", ("dummy cm_input_sense cm_input_reference dummy",)),
-        Block("hold", ("dummy hold_p hold_n dummy",)),
-    )),
-    Band("p+", "VSS", (
-        Resistors("sense", tuple([f"sense_p_{k}" for k in range(4)] + [f"sense_n_{k}" for k in range(3, -1, -1)]),
-                  fold=8),
-        Block("latch_input", ("dummy latch_input_p latch_input_n latch_input_n latch_input_p dummy",)),
-        Block("latch_n", ("dummy latch_tail latch_tail dummy | dummy latch_cross_np dummy | "
-                          "dummy latch_cross_nn dummy",
-                          "buffer_xn_n buffer_bn_n | buffer_xp_n buffer_bp_n | "
-                          "nand_out_na nand_out_nb nand_outb_nb nand_outb_na")),
+        (Resistors("sense", tuple([f"sense_p_{k}" for k in range(4)] + [f"sense_n_{k}" for k in range(3, -1, -1)]),
+                   fold=8),
+         Block("latch_input", ("dummy latch_input_p latch_input_n latch_input_n latch_input_p dummy",)),
+         Block("latch_n", ("dummy latch_tail latch_tail dummy | dummy latch_cross_np dummy | "
+                           "dummy latch_cross_nn dummy",
+                           "buffer_xn_n buffer_bn_n | buffer_xp_n buffer_bp_n | "
+                           "nand_out_na nand_out_nb nand_outb_nb nand_outb_na"))),
     )),
     Band("n+", "VDD", (
-        Block("switch", ("dummy isolate_p dummy | dummy isolate_n dummy",)),
-        Block("equalizer", ("dummy equalize equalize dummy | dummy equalize_held dummy",)),
-        Block("reset", ("reset_xn reset_xp | reset_p1 reset_p2",)),
-        Block("latch_p", ("dummy latch_cross_pp latch_cross_pn dummy",
-                          "buffer_xn_p buffer_bn_p | buffer_xp_p buffer_bp_p | "
-                          "nand_out_pa nand_out_pb nand_outb_pb nand_outb_pa")),
-    )),
-    Band("n+", "VDD", (
-        Block("load", ("dummy load_p load_p load_n load_n load_n load_n load_p load_p "
-                       "load_p load_p load_n load_n cm_source cm_source dummy",)),
+        (Block("switch", ("dummy isolate_p dummy | dummy isolate_n dummy",)),
+         Block("equalizer", ("dummy equalize equalize dummy | dummy equalize_held dummy",)),
+         Block("reset", ("reset_xn reset_xp | reset_p1 reset_p2",)),
+         Block("latch_p", ("dummy latch_cross_pp latch_cross_pn dummy",
+                           "buffer_xn_p buffer_bn_p | buffer_xp_p buffer_bp_p | "
+                           "nand_out_pa nand_out_pb nand_outb_pb nand_outb_pa"))),
+        (Block("load", ("dummy load_p load_p load_n load_n load_n load_n load_p load_p "
+                        "load_p load_p load_n load_n cm_source cm_source dummy",)),),
     )),
 ]
 

@@ -2,15 +2,16 @@
 # ring_missing.py   deliberate test bug: a guard ring removed
 # ──────────────────────────────────────────────────────────────
 # This is a deliberate test bug. It deletes every shape of the guard
-# ring of lisfa_diffpair_nmos_large from the built GDS: tap, implant,
-# licon, li1, mcon, metal 1 and the ring's port label.
+# ring of lisfa_comparator from the built GDS, the n+ ring around its
+# n-well: tap, implant, licon, li1, mcon, metal 1, the supply's vias on
+# the ring and the ring's port label.
 
 import sys
 from pathlib import Path
 
 import klayout.db as kdb
 
-CELL   = "lisfa_diffpair_nmos_large"
+CELL   = "lisfa_comparator"
 TAP    = (65, 44)
 MARGIN = 200     # nm around the tap band that counts as the ring
 
@@ -19,9 +20,10 @@ layout = kdb.Layout()
 layout.read(str(gds))
 cell = layout.cell(CELL)
 tap = kdb.Region(cell.shapes(layout.find_layer(*TAP))).merged()
-rings = [polygon for polygon in tap.each() if polygon.holes()]
-if len(rings) != 1:
-    sys.exit(f"ring_missing: expected one tap ring in {CELL}, found {len(rings)}")
+rings = sorted((polygon for polygon in tap.each() if polygon.holes()), key=lambda polygon: polygon.bbox().bottom)
+if len(rings) != 2:
+    sys.exit(f"ring_missing: expected two tap rings in {CELL}, found {len(rings)}")
+rings = rings[1:]
 
 # every shape that lies wholly in the band around the ring
 outer = rings[0].bbox().enlarged(MARGIN, MARGIN)

@@ -2,9 +2,9 @@
 # ring_segment.py   deliberate test bug: gap in a ring's tap
 # ──────────────────────────────────────────────────────────────
 # This is a deliberate test bug. It cuts one contact pitch of tap
-# diffusion out of the left side of the guard ring of
-# lisfa_diffpair_nmos_small in the built GDS. Licon, li1, mcon and
-# metal 1 stay whole, so only the tap diffusion is open.
+# diffusion out of the left side of the p+ ring around the NMOS groups
+# of lisfa_comparator in the built GDS. Licon, li1, mcon and metal 1
+# stay whole, so only the tap diffusion is open.
 
 import json
 import sys
@@ -12,7 +12,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-CELL = "lisfa_diffpair_nmos_small"
+CELL = "lisfa_comparator"
 TAP  = (65, 44)
 
 gds = Path("build/gds") / f"{CELL}.gds"
@@ -22,9 +22,9 @@ layout.read(str(gds))
 cell = layout.cell(CELL)
 index = layout.find_layer(*TAP)
 tap = kdb.Region(cell.shapes(index)).merged()
-rings = [polygon for polygon in tap.each() if polygon.holes()]
-if len(rings) != 1:
-    sys.exit(f"ring_segment: expected one tap ring in {CELL}, found {len(rings)}")
+rings = sorted((polygon for polygon in tap.each() if polygon.holes()), key=lambda polygon: polygon.bbox().bottom)
+if len(rings) != 2:
+    sys.exit(f"ring_segment: expected two tap rings in {CELL}, found {len(rings)}")
 
 # cut across the left side, one pitch tall, at mid height
 outer = rings[0].bbox()
