@@ -63,10 +63,12 @@ class Band:
 
 @dataclass
 class Track:
-    net:  str
-    y:    int
-    low:  int
-    high: int
+    net:   str
+    y:     int
+    low:   int          # reach, where a trunk may land, nm
+    high:  int
+    drawn: tuple = None  # x range drawn with the block, nm
+    sides: str = "both"  # which way the track may reach beyond the block
 
 
 @dataclass
@@ -353,10 +355,16 @@ def draw_resistor_block(painter, kit, unit, block, devices, contacted, body):
     for k, box in routed.taps.items():
         if nets[k] not in contacted:
             continue
+        # a tap's track runs out from its own side only, since the taps
+        # of one body share a height
         yc = box.center().y
         painter.box("via", rect(box.center().x, yc, via, via))
-        painter.box("met2", kdb.Box(extent.left, yc - track_width // 2, extent.right, yc + track_width // 2))
-        drawn.tracks.append(Track(nets[k], yc, extent.left, extent.right))
+        if box.center().x < extent.center().x:
+            low, high, side = extent.left, box.right, "left"
+        else:
+            low, high, side = box.left, extent.right, "right"
+        painter.box("met2", kdb.Box(low, yc - track_width // 2, high, yc + track_width // 2))
+        drawn.tracks.append(Track(nets[k], yc, low, high, sides=side))
     for box in routed.straps:
         drawn.tracks.append(Track(body, box.center().y, box.left, box.right))
     drawn.extent = painter.cell.bbox()
@@ -454,12 +462,9 @@ def draw(painter, kit, device_map, circuit, plan, through, probes=(), right=()):
                 limits.append((left_limit, right_limit))
                 for track in drawn.tracks:
                     low, high = track.low + shift.disp.x, track.high + shift.disp.x
-                    moved = Track(track.net, track.y + shift.disp.y, min(low, left_limit), max(high, right_limit))
-                    half = nm(TRACK_WIDTH) // 2
-                    if moved.low < low:
-                        painter.box("met2", kdb.Box(moved.low, moved.y - half, low, moved.y + half))
-                    if moved.high > high:
-                        painter.box("met2", kdb.Box(high, moved.y - half, moved.high, moved.y + half))
+                    reach_low = min(low, left_limit) if track.sides != "right" else low
+                    reach_high = max(high, right_limit) if track.sides != "left" else high
+                    moved = Track(track.net, track.y + shift.disp.y, reach_low, reach_high, (low, high), track.sides)
                     tracks.append(moved)
                 x = placed.right + spacing
             y += height + nm(TIER_GAP)
@@ -578,6 +583,7 @@ def join(painter, kit, tracks, rings, ports, through, probes, right):
             painter.box("met3", box)
             for track in group:
                 painter.box("via2", rect(x, track.y, via2, via2))
+                extend(painter, track, x, nm(rules["met2_via2_end"]) + via2 // 2)
             for ring in rings:
                 if ring.net != net:
                     continue
@@ -619,6 +625,18 @@ def join(painter, kit, tracks, rings, ports, through, probes, right):
     if unlabelled:
         raise GeneratorError(f"probed nets {', '.join(unlabelled)} have no trunk to label")
     return trunks
+
+
+def extend(painter, track, x, end):
+    """met2 from a track's drawn part out to a via2 beyond it."""
+    if track.drawn is None:
+        return
+    low, high = track.drawn
+    half = nm(TRACK_WIDTH) // 2
+    if x - end < low:
+        painter.box("met2", kdb.Box(x - end, track.y - half, low, track.y + half))
+    if x + end > high:
+        painter.box("met2", kdb.Box(high, track.y - half, x + end, track.y + half))
 
 
 def window(group, margin):
