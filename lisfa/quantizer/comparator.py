@@ -141,32 +141,37 @@ def netlist(name, counts):
 
 
 # ── floorplan ─────────────────────────────────────────────────
-# Rings from the bottom: the output sinks; the input array and its
-# clamps under the tails, the loop's pair and the hold capacitors; the
+# Rings from the bottom: the output sinks under the tails, the loop's
+# pair and the hold capacitors; the input array and its clamps; the
 # sense resistors and the StrongARM's NMOS side; then the n-well with
 # the switches, the StrongARM's PMOS side and the loads. No ring
 # is taller than twice the 15 um that latch-up allows from a tap. Each
 # row lists one finger per device unit, left to right; | starts a new
-# diffusion.
+# diffusion. A dummy shorts the region beside it, so dummies stand
+# only where they load both sides of a pair alike: none on the clamps
+# and the output equaliser, which carry no signal near a threshold,
+# and none on VCS, where a dummy gate slowed the loop's recovery from
+# a full-scale input past the settling limit.
 FLOORPLAN = [
     Band("p+", "VSS", (
         (Block("sink", ("dummy sink_p sink_p dummy",
                         "dummy sink_diode sink_diode dummy",
                         "dummy sink_n sink_n dummy")),),
+        (Block("tail", ("dummy tail_1 tail_1 tail_2 tail_2 cm_tail cm_tail tail_2 tail_2 tail_1 tail_1 dummy",)),
+         Block("common_mode", ("dummy cm_input_sense cm_input_reference",)),
+         Block("hold", ("dummy hold_p hold_n dummy",))),
     )),
     Band("p+", "VSS", (
-        (Block("input", ("dummy input_vinp input_refn input_vinn input_refp input_refp input_vinn input_refn "
-                         "input_vinp input_vinp input_refn input_vinn input_refp input_refp input_vinn "
-                         "input_refn input_vinp dummy",)),
-         Block("clamp", ("dummy clamp_p clamp_n clamp_n clamp_p clamp_p clamp_n clamp_n clamp_p dummy",))),
-        (Block("tail", ("dummy tail_1 tail_1 tail_2 tail_2 cm_tail cm_tail tail_2 tail_2 tail_1 tail_1 dummy",)),
-         Block("common_mode", ("dummy cm_input_sense cm_input_reference dummy",)),
-         Block("hold", ("dummy hold_p hold_n dummy",))),
+        (Block("input", ("dummy input_vinp input_refn input_vinn input_refp "
+                         "input_refp input_vinn input_refn input_vinp dummy",
+                         "dummy input_vinn input_refp input_vinp input_refn "
+                         "input_refn input_vinp input_refp input_vinn dummy")),
+         Block("clamp", ("clamp_p clamp_n clamp_n clamp_p clamp_p clamp_n clamp_n clamp_p",))),
     )),
     Band("p+", "VSS", (
         (Resistors("sense", tuple([f"sense_p_{k}" for k in range(4)] + [f"sense_n_{k}" for k in range(3, -1, -1)]),
                    fold=8),
-         Block("latch_input", ("dummy latch_input_p latch_input_n latch_input_n latch_input_p dummy",)),
+         Block("latch_input", ("dummy latch_input_p latch_input_n dummy | dummy latch_input_n latch_input_p dummy",)),
          Block("latch_n", ("dummy latch_tail latch_tail dummy | dummy latch_cross_np dummy | "
                            "dummy latch_cross_nn dummy",
                            "buffer_xn_n buffer_bn_n | buffer_xp_n buffer_bp_n | "
@@ -174,7 +179,7 @@ FLOORPLAN = [
     )),
     Band("n+", "VDD", (
         (Block("switch", ("dummy isolate_p dummy | dummy isolate_n dummy",)),
-         Block("equalizer", ("dummy equalize equalize dummy | dummy equalize_held dummy",)),
+         Block("equalizer", ("equalize equalize | dummy equalize_held dummy",)),
          Block("reset", ("reset_xn reset_xp | reset_p1 reset_p2",)),
          Block("latch_p", ("dummy latch_cross_pp latch_cross_pn dummy",
                            "buffer_xn_p buffer_bn_p | buffer_xp_p buffer_bp_p | "

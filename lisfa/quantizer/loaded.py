@@ -8,12 +8,12 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from lisfa.quantizer import tables
+from lisfa.quantizer import sizing, tables
 from lisfa.quantizer.harness import HarnessError, run, with_wiring
 
 RUNS   = "build/loaded"
 SPICE  = Path("build/spice")
-WIRING = 50e-15     # F on each preamplifier output
+WIRING = sizing.WIRING     # F on each preamplifier output
 
 # Design targets on the schematic: half of the kickback row, a third
 # of the decision row, so that the layout has the rest, and a tenth of

@@ -36,7 +36,7 @@ MIRROR_UNITS  = 3         # tail units that draw the load diode's current
 GAIN_DESIGN   = 14.0      # dB at comparator 8, tt
 INPUT_SIGMA   = 2.6e-3    # V, input-referred share of the four input devices
 SENSE_UNITS   = 4         # series res_high_po units in each sense resistor
-WIRING        = 50e-15    # F on each preamplifier output, the layout's allowance
+WIRING        = 100e-15   # F on each preamplifier output, the layout's allowance
 
 # Unit geometry of each role, um
 UNITS = {

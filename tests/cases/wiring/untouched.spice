@@ -1,0 +1,4 @@
+* wiring check case: no capacitor on OUTN
+.subckt lisfa_comparator OUTP OUTN VDD VSS
+Cw0 outp__a VSS 1e-14
+.ends
