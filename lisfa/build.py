@@ -16,7 +16,6 @@ from lisfa import netlist
 from lisfa.cells import TEST_CELLS, generate
 from lisfa.errors import GeneratorError
 from lisfa.kits import get_kit
-from lisfa.layout import blocks
 from lisfa.layout.geometry import Painter
 from lisfa.quantizer import bias, clock, comparator, flash, maps
 
@@ -85,7 +84,7 @@ def write_schematic(kit_name, name, out, source=None):
         layout.dbu = 0.001
         painter = Painter(layout.create_cell(name), kit.read_layer_map())
         draw(painter, kit, device_map, counts, name)
-        count = {"kit": kit.NAME, "contact_pitch_um": blocks.RING_CONTACT_PITCH, "cells": {name: rings}}
+        count = {"kit": kit.NAME, "contact_pitch_um": kit.RING_PITCH, "cells": {name: rings}}
         writers[Path(out) / "gds" / f"{name}.gds"] = lambda path: layout.write(path)
         writers[Path(out) / "gds" / f"{name}.rings.json"] = \
             lambda path: Path(path).write_text(json.dumps(count, indent=2) + "\n")

@@ -13,7 +13,7 @@ from lisfa.quantizer import bias, clock, comparator, maps
 from lisfa.quantizer.harness import run
 
 PORTS = " ".join(comparator.PORTS)
-STEP  = 2 * 0.0875 / 2 ** 12     # final bisection step, V
+STEP  = 2 * 0.025 / 2 ** 9       # largest final bisection step, V
 
 # Dummy bias and clock for the behavioural comparators, which ignore
 # the bias; LATCH follows CLK without delay
@@ -102,6 +102,17 @@ def test_offset_reads_a_behavioural_threshold(tmp_path):
     figures, _ = run("benches/offset.sp", cells, tmp_path, models=False)
     assert figures["mid_mv"] == pytest.approx(7.00, abs=1e3 * STEP)
     assert figures["top_mv"] == pytest.approx(7.00, abs=1e3 * STEP)
+
+
+@pytest.mark.parametrize("offset_mv", [7.0, 40.0])
+def test_offset_beyond_the_narrow_brackets(tmp_path, offset_mv):
+    # The top pair's threshold sits 4.9 mV above the mid-scale one,
+    # outside its 0.75 mV bracket; 40 mV is outside the 25 mV bracket
+    shifted = f"- v(refp) + v(refn) - {offset_mv / 1e3} - 0.008 * (v(refp) - v(refn))) > 0"
+    cells = behavioural(0.5e-9).replace("- v(refp) + v(refn)) > 0", shifted)
+    figures, _ = run("benches/offset.sp", cells, tmp_path, models=False)
+    assert figures["mid_mv"] == pytest.approx(offset_mv, abs=1e3 * STEP)
+    assert figures["top_mv"] == pytest.approx(offset_mv + 4.9, abs=1e3 * STEP)
 
 
 def test_offset_outside_the_bracket_prints_nothing(tmp_path):

@@ -29,9 +29,6 @@ TRUNK_LENGTH  = 0.80     # least met3 length, for its area rule
 PATCH         = 0.38     # met2 under a via2 on a ring
 BRIDGE_REACH  = 1.50     # a piece beyond its tracks, for its bridge
 
-# Ring contacts at three times the least pitch: the extracted supply
-# network then has a third of the nodes, which the benches simulate.
-RING_CONTACT_PITCH = 1.08
 
 
 # ── floorplan ─────────────────────────────────────────────────
@@ -470,12 +467,11 @@ def draw(painter, kit, device_map, circuit, plan, through, probes=(), right=()):
             y += height + nm(TIER_GAP)
         y -= nm(TIER_GAP)
         inner = kdb.Box(0, bottom, cell_width, y)
-        ring = guardring.draw_ring(painter, kit, inner.enlarged(clear, clear), band.ring, band.body,
-                                   RING_CONTACT_PITCH)
+        ring = guardring.draw_ring(painter, kit, inner.enlarged(clear, clear), band.ring, band.body)
         rings.append(ring)
         following = plan[band_number + 1].ring if band_number + 1 < len(plan) else None
         band_gap = nm(WELL_GAP) if band.ring == following == "n+" else nm(BAND_GAP)
-        y = ring.outer.top + band_gap + clear + nm(kit.RING_WIDTH) + nm(RING_CONTACT_PITCH)
+        y = ring.outer.top + band_gap + clear + nm(kit.RING_WIDTH) + nm(kit.RING_PITCH)
     painter.cell.flatten(-1, True)
     return join(painter, kit, tracks, rings, ports, set(through), set(probes), set(right))
 
