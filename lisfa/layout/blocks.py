@@ -400,7 +400,7 @@ def needs_contact(plan, circuit, ports):
     return {net for net, count in uses.items() if count > 1 or net in ports}
 
 
-def draw(painter, kit, device_map, circuit, plan, through, probes=(), right=()):
+def draw(painter, kit, device_map, circuit, plan, through, probes=(), right=(), pairs=(), noisy=()):
     """The cell: bands bottom up, each a ring around blocks side by
     side; every net with more than one track gets a met3 trunk with a
     via2 on each. Nets in through run the cell's full height, and those
@@ -473,7 +473,7 @@ def draw(painter, kit, device_map, circuit, plan, through, probes=(), right=()):
         band_gap = nm(WELL_GAP) if band.ring == following == "n+" else nm(BAND_GAP)
         y = ring.outer.top + band_gap + clear + nm(kit.RING_WIDTH) + nm(kit.RING_PITCH)
     painter.cell.flatten(-1, True)
-    return join(painter, kit, tracks, rings, ports, set(through), set(probes), set(right))
+    return join(painter, kit, tracks, rings, ports, set(through), set(probes), set(right), pairs, set(noisy))
 
 
 def block_unit(block, rows, devices, device_map):
@@ -492,10 +492,12 @@ def block_unit(block, rows, devices, device_map):
     return found.pop()
 
 
-def join(painter, kit, tracks, rings, ports, through, probes, right):
+def join(painter, kit, tracks, rings, ports, through, probes, right, pairs=(), noisy=()):
     """met3 trunks over the tracks of each net with a via2 on each, in as
     few pieces as the tracks allow; met4 bridges join the pieces of a
-    signal, the rings those of a supply."""
+    signal, the rings those of a supply. The main pieces of each pair
+    run side by side, and a noisy net keeps a free place between its
+    trunk and any net of a pair."""
     rules = kit.RULES
     margin = nm(TRUNK_MARGIN)
     extent = painter.cell.bbox()
@@ -508,12 +510,20 @@ def join(painter, kit, tracks, rings, ports, through, probes, right):
         raise GeneratorError(f"ports {', '.join(sorted(missing))} reach no track")
     wanted = [net for net, found in by_net.items() if len(found) > 1 or net in ports or net in supplies]
 
-    placed = []    # (x, low, high) of every trunk piece
+    placed = []    # (x, low, high, net) of every trunk piece
     pitch = nm(TRUNK_PITCH)
+    paired = {net: partner for pair in pairs for net, partner in (pair, pair[::-1])}
 
-    def free(x, low, high):
-        return all(abs(x - other) >= pitch or high + pitch <= other_low or low - pitch >= other_high
-                   for other, other_low, other_high in placed)
+    def free(x, low, high, net):
+        for other, other_low, other_high, other_net in placed:
+            if high + pitch <= other_low or low - pitch >= other_high:
+                continue
+            apart = pitch
+            if (net in noisy and other_net in paired) or (net in paired and other_net in noisy):
+                apart = 2 * pitch
+            if abs(x - other) < apart:
+                return False
+        return True
 
     # Each net's main piece reaches all of its tracks, or the full
     # height; the other pieces reach their own tracks and a bridge to
@@ -547,25 +557,45 @@ def join(painter, kit, tracks, rings, ports, through, probes, right):
             needs.append((net, group, window(group, margin), low, high, bridged))
     needs.sort(key=lambda need: need[2][1] - need[2][0])
 
-    # narrowest window first, at the place that the others want least
+    # narrowest window first, at the place that the others want least;
+    # a pair's main pieces together, at the narrower one's turn
     trunks = {}
-    for number, (net, group, (low_x, high_x), low, high, bridged) in enumerate(needs):
+    mains = {need[0]: need for need in needs if need[5] == "main"}
+    done = set()
+    for number, need in enumerate(needs):
+        net, group, (low_x, high_x), low, high, bridged = need
+        if (net, bridged, id(group)) in done:
+            continue
         later = [(window_x, other_low, other_high) for _, _, window_x, other_low, other_high, _ in needs[number + 1:]
                  if other_low < high and other_high > low]
+        partner = paired.get(net) if bridged == "main" else None
+        mate = mains.get(partner)
         best = None
         for x in range(snap(low_x + 4), high_x + 1, 20):
-            if not free(x, low, high):
+            if not free(x, low, high, net):
                 continue
+            places = [None]
+            if mate:
+                placed.append((x, low, high, net))
+                places = [side for side in (x + pitch, x - pitch)
+                          if mate[2][0] <= side <= mate[2][1] and free(side, mate[3], mate[4], partner)]
+                placed.pop()
+                if not places:
+                    continue
             demand = sum(1 for (left, right_x), _, _ in later if left - pitch < x < right_x + pitch)
             edge = -x if net in right else x
             if best is None or (demand, edge) < best[0]:
-                best = ((demand, edge), x)
+                best = ((demand, edge), x, places[0])
         if best is None:
-            raise GeneratorError(f"no room for a trunk of {net} between {low_x / 1000:.2f} and "
-                                 f"{high_x / 1000:.2f} um")
-        x = best[1]
-        placed.append((x, low, high))
+            raise GeneratorError(f"no room for a trunk of {net}{' beside ' + partner if mate else ''} between "
+                                 f"{low_x / 1000:.2f} and {high_x / 1000:.2f} um")
+        _, x, side = best
+        placed.append((x, low, high, net))
         trunks.setdefault(net, []).append((x, low, high, group, bridged))
+        if mate:
+            placed.append((side, mate[3], mate[4], partner))
+            trunks.setdefault(partner, []).append((side, mate[3], mate[4], mate[1], "main"))
+            done.add((partner, "main", id(mate[1])))
 
     # met3 pieces, via2 on the tracks, and the supplies' ring joints
     via2, via3, via = nm(rules["via2_size"]), nm(rules["via3_size"]), nm(rules["via_size"])

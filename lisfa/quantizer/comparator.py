@@ -194,6 +194,15 @@ THROUGH = ["VINP", "VINN", "CLK", "ISOLATE", "EQUALIZEB", "VBN", "VBP", "VCMO", 
 PROBES  = ["XN", "XP"]
 RIGHT   = ["OUT", "OUTB"]
 
+# Each pair's trunks run side by side, so that what couples to one
+# couples alike to the other; the clock-like nets keep a place apart
+# from them. A clock trunk beside GN alone coupled 5.6 fF more into
+# GN than into GP, which put 30 mV of offset on the extracted cell.
+PAIRS = [("VINP", "VINN"), ("REFP", "REFN"), ("OUTP", "OUTN"), ("S1", "S2"), ("GP", "GN"), ("P1", "P2"),
+         ("XN", "XP")]
+NOISY = ["CLK", "ISOLATE", "EQUALIZEB", "OUT", "OUTB", "BN", "BP", "SN", "SP", "T"]
+
 
 def layout(painter, kit, device_map, counts, name="lisfa_comparator"):
-    return blocks.draw(painter, kit, device_map, netlist(name, counts), FLOORPLAN, THROUGH, PROBES, RIGHT)
+    return blocks.draw(painter, kit, device_map, netlist(name, counts), FLOORPLAN, THROUGH, PROBES, RIGHT,
+                       PAIRS, NOISY)
