@@ -141,10 +141,11 @@ def netlist(name, counts):
 
 
 # ── floorplan ─────────────────────────────────────────────────
-# Rings from the bottom: the output sinks under the tails, the loop's
-# pair and the hold capacitors; the input array and its clamps; the
-# sense resistors and the StrongARM's NMOS side; then the n-well with
-# the switches, the StrongARM's PMOS side and the loads. No ring
+# Rings from the bottom: the loads in an n-well; the output sinks under
+# the tails and the loop's pair, so that the loop's node VCS stays
+# short; the input array, its clamps and the hold capacitors; the sense
+# resistors and the StrongARM's NMOS side; then a second n-well with
+# the switches and the StrongARM's PMOS side. No ring
 # is taller than twice the 15 um that latch-up allows from a tap. Each
 # row lists one finger per device unit, left to right; | starts a new
 # diffusion. A dummy shorts the region beside it, so dummies stand
@@ -153,20 +154,24 @@ def netlist(name, counts):
 # and none on VCS, where a dummy gate slowed the loop's recovery from
 # a full-scale input past the settling limit.
 FLOORPLAN = [
+    Band("n+", "VDD", (
+        (Block("load", ("dummy load_p load_p load_n load_n load_n load_n load_p load_p "
+                        "load_p load_p load_n load_n cm_source cm_source dummy",)),),
+    )),
     Band("p+", "VSS", (
         (Block("sink", ("dummy sink_p sink_p dummy",
                         "dummy sink_diode sink_diode dummy",
                         "dummy sink_n sink_n dummy")),),
         (Block("tail", ("dummy tail_1 tail_1 tail_2 tail_2 cm_tail cm_tail tail_2 tail_2 tail_1 tail_1 dummy",)),
-         Block("common_mode", ("dummy cm_input_sense cm_input_reference",)),
-         Block("hold", ("dummy hold_p hold_n dummy",))),
+         Block("common_mode", ("dummy cm_input_sense cm_input_reference",))),
     )),
     Band("p+", "VSS", (
         (Block("input", ("dummy input_vinp input_refn input_vinn input_refp "
                          "input_refp input_vinn input_refn input_vinp dummy",
                          "dummy input_vinn input_refp input_vinp input_refn "
                          "input_refn input_vinp input_refp input_vinn dummy")),
-         Block("clamp", ("clamp_p clamp_n clamp_n clamp_p clamp_p clamp_n clamp_n clamp_p",))),
+         Block("clamp", ("clamp_p clamp_n clamp_n clamp_p clamp_p clamp_n clamp_n clamp_p",)),
+         Block("hold", ("dummy hold_p hold_n dummy",))),
     )),
     Band("p+", "VSS", (
         (Resistors("sense", tuple([f"sense_p_{k}" for k in range(4)] + [f"sense_n_{k}" for k in range(3, -1, -1)]),
@@ -184,8 +189,6 @@ FLOORPLAN = [
          Block("latch_p", ("dummy latch_cross_pp latch_cross_pn dummy",
                            "buffer_xn_p buffer_bn_p | buffer_xp_p buffer_bp_p | "
                            "nand_out_pa nand_out_pb nand_outb_pb nand_outb_pa"))),
-        (Block("load", ("dummy load_p load_p load_n load_n load_n load_n load_p load_p "
-                        "load_p load_p load_n load_n cm_source cm_source dummy",)),),
     )),
 ]
 
