@@ -198,12 +198,14 @@ PROBES  = ["XN", "XP"]
 RIGHT   = ["OUT", "OUTB"]
 
 # Each pair's trunks run side by side, so that what couples to one
-# couples alike to the other; the clock-like nets keep a place apart
-# from them. A clock trunk beside GN alone coupled 5.6 fF more into
-# GN than into GP, which put 30 mV of offset on the extracted cell.
+# couples alike to the other; the clock-like nets and the nodes of the
+# common-mode loop, which move while it recovers from a full-scale
+# input, keep a place apart from them. A clock trunk beside GN alone
+# coupled 5.6 fF more into GN than into GP, which put 30 mV of offset
+# on the extracted cell.
 PAIRS = [("VINP", "VINN"), ("REFP", "REFN"), ("OUTP", "OUTN"), ("S1", "S2"), ("GP", "GN"), ("P1", "P2"),
          ("XN", "XP")]
-NOISY = ["CLK", "ISOLATE", "EQUALIZEB", "OUT", "OUTB", "BN", "BP", "SN", "SP", "T"]
+NOISY = ["CLK", "ISOLATE", "EQUALIZEB", "OUT", "OUTB", "BN", "BP", "SN", "SP", "T", "VCS", "CMS", "SC"]
 
 
 def layout(painter, kit, device_map, counts, name="lisfa_comparator"):
