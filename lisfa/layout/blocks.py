@@ -177,11 +177,9 @@ def dummies(plan, circuit):
 
 # ── MOS block ─────────────────────────────────────────────────
 
-def side_nets(row, pairs=()):
+def side_nets(row):
     """Gate nets of a row split between the top and bottom pads, in
-    order of first use, the dummies' net last. The two nets of a pair
-    take the same level on opposite sides, so that the row's two halves
-    mirror each other."""
+    order of first use, the dummies' net last."""
     order = []
     for gate, _, _, device in row:
         if device is not None and gate not in order:
@@ -189,17 +187,8 @@ def side_nets(row, pairs=()):
     for gate, _, _, device in row:
         if device is None and gate not in order:
             order.append(gate)
-    partner = {net: other for pair in pairs for net, other in (pair, pair[::-1])}
     top, bottom = [], []
     for net in order:
-        if net in top or net in bottom:
-            continue
-        if partner.get(net) in order:
-            while len(top) != len(bottom):
-                (top if len(top) < len(bottom) else bottom).append(None)
-            top.append(net)
-            bottom.append(partner[net])
-            continue
         (top if len(top) <= len(bottom) else bottom).append(net)
     return top, bottom
 
@@ -212,12 +201,11 @@ class Channels:
     below:  list     # track nets below the row, nearest first
 
 
-def channels(row, contacted, pairs=()):
+def channels(row, contacted):
     """Gate nets on their pad side; each contacted region net joins the
     channel that already holds its net, else the emptier one."""
-    top, bottom = side_nets([finger for diffusion in row for finger in diffusion], pairs)
-    above = [net for net in top if net is not None]
-    below = [net for net in bottom if net is not None]
+    top, bottom = side_nets([finger for diffusion in row for finger in diffusion])
+    above, below = list(top), list(bottom)
     for diffusion in row:
         for net in [diffusion[0][1]] + [finger[2] for finger in diffusion]:
             if net not in contacted or net in above or net in below:
@@ -240,7 +228,7 @@ def track_offset(kit, levels, k):
     return pads + nm(CHANNEL_GAP) + nm(TRACK_WIDTH) // 2 + k * nm(TRACK_PITCH)
 
 
-def draw_mos_block(painter, kit, unit, rows, contacted, pairs=()):
+def draw_mos_block(painter, kit, unit, rows, contacted):
     """Rows of diffusions bottom up. rows holds, for each row, its
     diffusions as lists of (gate, left, right, device). Gates strap on
     li to met1 spines, top pads to the left and bottom pads to the right;
@@ -255,7 +243,7 @@ def draw_mos_block(painter, kit, unit, rows, contacted, pairs=()):
     spine_end = max(via_end + via // 2, nm(rules["met1_mcon_end"]) + mcon // 2)
     w = nm(unit.w)
     drawn = Drawn(kdb.Box())
-    plans = [channels(row, contacted, pairs) for row in rows]
+    plans = [channels(row, contacted) for row in rows]
     y = 0
     for number, (row, plan) in enumerate(zip(rows, plans)):
         if number:
@@ -297,8 +285,6 @@ def draw_mos_block(painter, kit, unit, rows, contacted, pairs=()):
         spines = []
         for side, nets in (("top", plan.top), ("bottom", plan.bottom)):
             for k, net in enumerate(nets):
-                if net is None:
-                    continue
                 step = nm(SPINE_CLEAR) + k * nm(SPINE_PITCH)
                 spine_x = -step if side == "top" else length + step
                 xs = [xc for xc, _ in pads[side][net]]
@@ -442,7 +428,7 @@ def draw(painter, kit, device_map, circuit, plan, through, probes=(), right=(), 
                 else:
                     rows = [[fingers(tokens, devices, band.body) for tokens in segments(row)] for row in block.rows]
                     unit = block_unit(block, rows, devices, device_map)
-                    drawn = draw_mos_block(local, kit, unit, rows, contacted, pairs)
+                    drawn = draw_mos_block(local, kit, unit, rows, contacted)
                 drawn_blocks.append((child, drawn))
             tiers.append(drawn_blocks)
         drawn_tiers.append(tiers)
