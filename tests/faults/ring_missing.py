@@ -1,10 +1,10 @@
 # ──────────────────────────────────────────────────────────────
 # ring_missing.py   deliberate test bug: a guard ring removed
 # ──────────────────────────────────────────────────────────────
-# This is a deliberate test bug. It deletes every shape of the guard
-# ring of lisfa_comparator from the built GDS, the n+ ring around its
-# n-well: tap, implant, licon, li1, mcon, metal 1, the supply's vias on
-# the ring and the ring's port label.
+# This is a deliberate test bug. It deletes every shape of the top n+
+# ring of lisfa_comparator, around the StrongARM's PMOS side, from the
+# built GDS: tap, implant, licon, li1, mcon, metal 1, the supply's vias
+# on the ring and the ring's port label.
 
 import sys
 from pathlib import Path
@@ -20,10 +20,15 @@ layout = kdb.Layout()
 layout.read(str(gds))
 cell = layout.cell(CELL)
 tap = kdb.Region(cell.shapes(layout.find_layer(*TAP))).merged()
-rings = sorted((polygon for polygon in tap.each() if polygon.holes()), key=lambda polygon: polygon.bbox().bottom)
-if len(rings) != 2:
-    sys.exit(f"ring_missing: expected two tap rings in {CELL}, found {len(rings)}")
-rings = rings[1:]
+# the n+ rings are those whose tap lies inside the n-well
+NWELL = (64, 20)
+well = kdb.Region(cell.shapes(layout.find_layer(*NWELL))).merged()
+rings = [polygon for polygon in tap.each() if polygon.holes()
+         and not (kdb.Region(polygon) & well).is_empty()]
+rings.sort(key=lambda polygon: polygon.bbox().bottom)
+if not rings:
+    sys.exit(f"ring_missing: no n+ tap ring in {CELL}")
+rings = [rings[-1]]
 
 # every shape that lies wholly in the band around the ring
 outer = rings[0].bbox().enlarged(MARGIN, MARGIN)

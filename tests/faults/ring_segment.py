@@ -2,9 +2,9 @@
 # ring_segment.py   deliberate test bug: gap in a ring's tap
 # ──────────────────────────────────────────────────────────────
 # This is a deliberate test bug. It cuts one contact pitch of tap
-# diffusion out of the left side of the p+ ring around the NMOS groups
-# of lisfa_comparator in the built GDS. Licon, li1, mcon and metal 1
-# stay whole, so only the tap diffusion is open.
+# diffusion out of the left side of the lowest p+ ring of
+# lisfa_comparator, around the sinks and tails, in the built GDS. Licon,
+# li1, mcon and metal 1 stay whole, so only the tap diffusion is open.
 
 import json
 import sys
@@ -22,9 +22,15 @@ layout.read(str(gds))
 cell = layout.cell(CELL)
 index = layout.find_layer(*TAP)
 tap = kdb.Region(cell.shapes(index)).merged()
-rings = sorted((polygon for polygon in tap.each() if polygon.holes()), key=lambda polygon: polygon.bbox().bottom)
-if len(rings) != 2:
-    sys.exit(f"ring_segment: expected two tap rings in {CELL}, found {len(rings)}")
+# the p+ rings are those whose tap lies outside the n-well
+NWELL = (64, 20)
+well = kdb.Region(cell.shapes(layout.find_layer(*NWELL))).merged()
+rings = [polygon for polygon in tap.each() if polygon.holes()
+         and (kdb.Region(polygon) & well).is_empty()]
+rings.sort(key=lambda polygon: polygon.bbox().bottom)
+if not rings:
+    sys.exit(f"ring_segment: no p+ tap ring in {CELL}")
+rings = [rings[0]]
 
 # cut across the left side, one pitch tall, at mid height
 outer = rings[0].bbox()
