@@ -15,7 +15,7 @@ SIZING_MISSES := --listed-miss "full scale"
 LOADED_MISSES :=
 
 .PHONY: all venv build test pytest signoff sizing sizing-write loaded offset-mc check-rings check-ladder \
-        bench-times tables bench-generate clean
+        check-wiring bench-times tables bench-generate clean
 
 # ── build ─────────────────────────────────────────────────────
 
@@ -33,7 +33,7 @@ build: $(PY)
 
 # ── tests and sign-off ────────────────────────────────────────
 
-test: pytest sizing loaded signoff check-ladder bench-times
+test: pytest sizing loaded signoff check-ladder check-wiring bench-times
 	@echo "── signoff/pending ──"
 	@cat signoff/pending
 
@@ -68,6 +68,9 @@ tables: $(PY)
 
 check-ladder: signoff
 	$(PY) -m lisfa.checks.ladder
+
+check-wiring: signoff
+	$(PY) -m lisfa.checks.wiring
 
 bench-times: signoff
 	$(PY) -m lisfa.checks.benchtime

@@ -25,6 +25,12 @@ def test_layer_map_from_kit(sky130):
     assert layers["psdm"] == (94, 20)
     assert layers["npc"] == (95, 20)
     assert layers["nwell"] == (64, 20)
+    assert layers["via2"] == (69, 44)
+    assert layers["met3"] == (70, 20)
+    assert layers["met3_pin"] == (70, 16)
+    assert layers["via3"] == (70, 44)
+    assert layers["met4"] == (71, 20)
+    assert layers["lvtn"] == (125, 44)
 
 
 def test_layer_file_missing(sky130, tmp_path):
@@ -86,6 +92,8 @@ def at_least(value, bound):
 
 def test_drawing_choices_meet_rules(sky130):
     from lisfa.cells import RING_CLEARANCE
+    from lisfa.layout import blocks
+    from lisfa.layout.blocks import TRACK_WIDTH, TRUNK_PITCH, TRUNK_WIDTH
     from lisfa.layout.rows import SPINE_PITCH, TRACK_PITCH
     r, k = sky130.RULES, sky130
     pad_width = max(r["min_l"], r["licon_size"] + 2 * r["licon_poly_enclosure"])
@@ -113,6 +121,13 @@ def test_drawing_choices_meet_rules(sky130):
         "met2 track spacing":     at_least(TRACK_PITCH - r["via_size"] - 2 * r["met2_via_enclosure"], r["met2_spacing"]),
         "met2 track width":       at_least(r["via_size"] + 2 * r["met2_via_enclosure"], r["met2_width"]),
         "spine spacing":          at_least(SPINE_PITCH - k.SD_METAL, r["met1_spacing"]),
+        "pad level spacing":      at_least(k.LEVEL_PITCH - k.PAD_HEIGHT, r["li_spacing"]),
+        "trunk over via2":        at_least(TRUNK_WIDTH, r["via2_size"] + 2 * r["met3_via2_enclosure"]),
+        "trunk width":            at_least(TRUNK_WIDTH, r["met3_width"]),
+        "trunk spacing":          at_least(TRUNK_PITCH - TRUNK_WIDTH, r["met3_spacing"]),
+        "track over via2":        at_least(TRACK_WIDTH, r["via2_size"] + 2 * r["met2_via2_enclosure"]),
+        "wide track spacing":     at_least(blocks.TRACK_PITCH - TRACK_WIDTH, r["met2_spacing"]),
+        "bridge over via3":       at_least(TRUNK_WIDTH, r["via3_size"] + 2 * r["met4_via3_enclosure"]),
     }
     assert [name for name, held in checks.items() if not held] == []
 
@@ -126,13 +141,34 @@ def test_low_threshold_kinds(sky130):
         sky130.check_unit(sky130.Unit("pmos_lvt", 0.42, 0.34))
 
 
-def test_row_drawing_refuses_low_threshold(sky130):
+@pytest.mark.parametrize("kind, marked", [("pmos_lvt", True), ("nmos_lvt", True), ("pmos", False), ("nmos", False)])
+def test_low_threshold_rows_carry_the_marker(sky130, kind, marked):
     import klayout.db as kdb
     from lisfa.layout.geometry import Painter
     layout = kdb.Layout()
-    painter = Painter(layout.create_cell("lisfa_test"), sky130.read_layer_map())
-    with pytest.raises(GeneratorError, match="no pmos_lvt yet"):
-        sky130.draw_mos_row(painter, sky130.Unit("pmos_lvt", 1.0, 0.35), 0, 0, ["top"])
+    layout.dbu = 0.001
+    cell = layout.create_cell("lisfa_test")
+    painter = Painter(cell, sky130.read_layer_map())
+    row = sky130.draw_mos_row(painter, sky130.Unit(kind, 1.0, 0.35), 0, 0, ["top", "bottom"])
+    marker = kdb.Region(cell.shapes(painter.index("lvtn")))
+    if not marked:
+        assert marker.is_empty()
+        return
+    enclosure = round(sky130.RULES["lvtn_gate_enclosure"] * 1000)
+    assert marker.bbox() == row.diff.enlarged(enclosure, enclosure)
+
+
+def test_stacked_pad_levels(sky130):
+    import klayout.db as kdb
+    from lisfa.layout.geometry import Painter
+    layout = kdb.Layout()
+    cell = layout.create_cell("lisfa_test")
+    painter = Painter(cell, sky130.read_layer_map())
+    row = sky130.draw_mos_row(painter, sky130.Unit("nmos", 1.0, 0.15), 0, 0, ["top", "top"], levels=[0, 1])
+    step = row.levels[("top", 1)][0] - row.levels[("top", 0)][0]
+    assert step == round(sky130.LEVEL_PITCH * 1000)
+    with pytest.raises(GeneratorError, match="one pad level from 0"):
+        sky130.draw_mos_row(painter, sky130.Unit("nmos", 1.0, 0.15), 0, 0, ["top"], levels=[-1])
 
 
 @pytest.mark.parametrize("process, res, cap, parts", [

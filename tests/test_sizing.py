@@ -200,9 +200,9 @@ def test_missing_kit_models(sky130, monkeypatch, tmp_path):
         sigma_vth(sky130.Unit("nmos", 2.0, 2.0))
 
 
-@pytest.mark.parametrize("limit, passed", [(4.32e-3, True), (4.30e-3, False)])
+@pytest.mark.parametrize("limit, passed", [(4.28e-3, True), (4.26e-3, False)])
 def test_offset_limit(monkeypatch, limit, passed):
-    # equal transconductances everywhere give 4.31 mV
+    # equal transconductances everywhere give 4.27 mV with the present map
     units, counts = maps.read("sky130")
     monkeypatch.setattr(sizing, "SIGMA_MAX", limit)
     finding = sizing.check_offset(results(), units, counts)

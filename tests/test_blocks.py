@@ -1,0 +1,162 @@
+# ──────────────────────────────────────────────────────────────
+# test_blocks.py   floorplan engine of the quantizer layouts
+# ──────────────────────────────────────────────────────────────
+
+import klayout.db as kdb
+import pytest
+
+from lisfa.errors import GeneratorError
+from lisfa.layout import blocks
+from lisfa.layout.blocks import Band, Block, Resistors, Track
+from lisfa.netlist.circuit import Circuit
+
+
+def small_circuit():
+    circuit = Circuit("lisfa_case", ["A", "B", "G", "H", "VSS"])
+    circuit.add("left", "unit", "A", "G", "S", "VSS", count=2)
+    circuit.add("right", "unit", "B", "H", "S", "VSS", count=2)
+    circuit.add("res_0", "res", "A", "M", "VSS")
+    circuit.add("res_1", "res", "M", "B", "VSS")
+    return circuit
+
+
+def devices():
+    return {device.name: device for device in small_circuit().devices}
+
+
+# ── fingers and regions ───────────────────────────────────────
+
+def test_first_device_turns_towards_its_neighbour():
+    found = blocks.fingers(["left", "right"], devices(), "VSS")
+    assert [(gate, left, right) for gate, left, right, _ in found] == [("G", "A", "S"), ("H", "S", "B")]
+
+
+def test_dummies_short_the_region_beside_them():
+    found = blocks.fingers(["dummy", "left", "left", "dummy"], devices(), "VSS")
+    assert found[0][:3] == ("VSS", found[1][1], found[1][1])
+    assert found[-1][:3] == ("VSS", found[-2][2], found[-2][2])
+    assert found[0][3] is None and found[-1][3] is None
+
+
+def test_finger_that_meets_no_region_of_its_own():
+    with pytest.raises(GeneratorError, match="finger 2 \\(left\\) meets region B"):
+        blocks.fingers(["left", "right", "left"], devices(), "VSS")
+
+
+def test_neighbours_without_a_shared_region():
+    circuit = Circuit("lisfa_case", ["A"])
+    circuit.add("one", "unit", "A", "G", "X", "VSS")
+    circuit.add("two", "unit", "B", "G", "Y", "VSS")
+    with pytest.raises(GeneratorError, match="one and two share no source or drain"):
+        blocks.fingers(["one", "two"], {d.name: d for d in circuit.devices}, "VSS")
+
+
+def test_unknown_device_and_dummies_only():
+    with pytest.raises(GeneratorError, match="no device absent"):
+        blocks.fingers(["left", "absent"], devices(), "VSS")
+    with pytest.raises(GeneratorError, match="dummies only"):
+        blocks.fingers(["dummy", "dummy"], devices(), "VSS")
+
+
+def test_gate_nets_alternate_with_the_dummies_last():
+    row = [("VSS", "S", "S", None), ("G", "A", "S", "left"), ("H", "S", "B", "right"), ("K", "B", "C", "x")]
+    assert blocks.side_nets(row) == (["G", "K"], ["H", "VSS"])
+
+
+# ── unit counts and dummies ───────────────────────────────────
+
+PLAN = [Band("p+", "VSS", ((Block("pair", ("dummy left right right left dummy",)),
+                            Resistors("string", ("res_0", "res_1"), fold=2)),))]
+
+
+def test_floorplan_counts_every_unit():
+    blocks.count_fingers(PLAN, small_circuit())
+
+
+@pytest.mark.parametrize("row, words", [("dummy left right right dummy", "left 1 of 2"),
+                                        ("dummy left right right left left dummy", "left 3 of 2")])
+def test_floorplan_with_a_unit_too_few_or_too_many(row, words):
+    plan = [Band("p+", "VSS", ((Block("pair", (row,)), Resistors("string", ("res_0", "res_1"), fold=2)),))]
+    with pytest.raises(GeneratorError, match=words):
+        blocks.count_fingers(plan, small_circuit())
+
+
+def test_dummies_join_the_schematic():
+    rows = blocks.dummies(PLAN, small_circuit())
+    mos = [row for row in rows if row[1] == "unit"]
+    assert len(mos) == 2 and all(nodes[1] == "VSS" and nodes[0] == nodes[2] for _, _, nodes in mos)
+    assert [nodes for _, role, nodes in rows if role == "res"] == [("VSS", "VSS", "VSS")] * 4
+
+
+# ── resistor chains ───────────────────────────────────────────
+
+def test_chain_nets_end_to_end():
+    assert blocks.chain_nets(("res_0", "res_1"), devices()) == ["A", "M", "B"]
+    assert blocks.chain_nets(("res_1", "res_0"), devices()) == ["B", "M", "A"]
+
+
+def test_broken_chain():
+    circuit = Circuit("lisfa_case", ["A"])
+    circuit.add("one", "res", "A", "M", "VSS")
+    circuit.add("two", "res", "N", "B", "VSS")
+    with pytest.raises(GeneratorError, match="one and two share no end"):
+        blocks.chain_nets(("one", "two"), {d.name: d for d in circuit.devices})
+
+
+# ── trunk groups ──────────────────────────────────────────────
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_tracks_that_share_an_x_make_one_group(order):
+    tracks = [Track("N", 0, 0, 5000), Track("N", 3000, 4000, 9000)]
+    assert len(blocks.cover(tracks[::-1] if order else tracks, 200)) == 1
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_tracks_apart_make_two_groups(order):
+    tracks = [Track("N", 0, 0, 3000), Track("N", 3000, 4000, 9000)]
+    groups = blocks.cover(tracks[::-1] if order else tracks, 200)
+    assert sorted(len(group) for group in groups) == [1, 1]
+
+
+# ── comparator layout ─────────────────────────────────────────
+
+@pytest.fixture(scope="module")
+def comparator_layout():
+    from lisfa.kits import get_kit
+    from lisfa.layout.geometry import Painter
+    from lisfa.quantizer import comparator, flash, maps
+    kit = get_kit("sky130")
+    units, counts = maps.read("sky130")
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("lisfa_comparator")
+    trunks = comparator.layout(Painter(cell, kit.read_layer_map()), kit, flash.device_map(kit, units), counts)
+    return layout, cell, kit, trunks, comparator
+
+
+def texts(layout, cell, layer):
+    index = layout.find_layer(*layer)
+    return {shape.text_string for shape in cell.shapes(index).each() if shape.is_text()}
+
+
+def test_ports_pinned_and_probes_named_on_metal_3(comparator_layout):
+    layout, cell, kit, _, comparator = comparator_layout
+    layers = kit.read_layer_map()
+    assert texts(layout, cell, layers["met3_txt"]) == set(comparator.PORTS) | set(comparator.PROBES)
+    pins = layout.find_layer(*layers["met3_pin"])
+    assert sum(1 for _ in cell.shapes(pins).each()) == len(comparator.PORTS)
+
+
+def test_through_nets_span_the_cell(comparator_layout):
+    layout, cell, _, trunks, comparator = comparator_layout
+    box = cell.bbox()
+    for net in comparator.THROUGH:
+        assert any(low == box.bottom and high == box.top for _, low, high, *_ in trunks[net]), net
+
+
+def test_pairs_side_by_side(comparator_layout):
+    *_, trunks, comparator = comparator_layout
+    pitch = round(blocks.TRUNK_PITCH * 1000)
+    for first, second in comparator.PAIRS:
+        main = {net: next(piece[0] for piece in trunks[net] if piece[4] == "main") for net in (first, second)}
+        assert abs(main[first] - main[second]) == pitch, (first, second)
