@@ -160,3 +160,12 @@ def test_pairs_side_by_side(comparator_layout):
     for first, second in comparator.PAIRS:
         main = {net: next(piece[0] for piece in trunks[net] if piece[4] == "main") for net in (first, second)}
         assert abs(main[first] - main[second]) == pitch, (first, second)
+
+
+def test_shielded_pairs_between_supply_trunks(comparator_layout):
+    *_, trunks, comparator = comparator_layout
+    pitch = round(blocks.TRUNK_PITCH * 1000)
+    shields = {x for net in ("VSS", "VDD") for x, *_, kind in trunks[net] if kind == "shield"}
+    for first, second in comparator.SHIELDED:
+        xs = sorted(next(piece[0] for piece in trunks[net] if piece[4] == "main") for net in (first, second))
+        assert {xs[0] - pitch, xs[1] + pitch} <= shields, (first, second)

@@ -400,7 +400,7 @@ def needs_contact(plan, circuit, ports):
     return {net for net, count in uses.items() if count > 1 or net in ports}
 
 
-def draw(painter, kit, device_map, circuit, plan, through, probes=(), right=(), pairs=(), noisy=()):
+def draw(painter, kit, device_map, circuit, plan, through, probes=(), right=(), pairs=(), noisy=(), shielded=()):
     """The cell: bands bottom up, each a ring around blocks side by
     side; every net with more than one track gets a met3 trunk with a
     via2 on each. Nets in through run the cell's full height, and those
@@ -473,7 +473,8 @@ def draw(painter, kit, device_map, circuit, plan, through, probes=(), right=(), 
         band_gap = nm(WELL_GAP) if band.ring == following == "n+" else nm(BAND_GAP)
         y = ring.outer.top + band_gap + clear + nm(kit.RING_WIDTH) + nm(kit.RING_PITCH)
     painter.cell.flatten(-1, True)
-    return join(painter, kit, tracks, rings, ports, set(through), set(probes), set(right), pairs, set(noisy))
+    return join(painter, kit, tracks, rings, ports, set(through), set(probes), set(right), pairs, set(noisy),
+                {net for pair in pairs for net in pair if pair in shielded or pair[::-1] in shielded})
 
 
 def block_unit(block, rows, devices, device_map):
@@ -492,12 +493,13 @@ def block_unit(block, rows, devices, device_map):
     return found.pop()
 
 
-def join(painter, kit, tracks, rings, ports, through, probes, right, pairs=(), noisy=()):
+def join(painter, kit, tracks, rings, ports, through, probes, right, pairs=(), noisy=(), shielded=()):
     """met3 trunks over the tracks of each net with a via2 on each, in as
     few pieces as the tracks allow; met4 bridges join the pieces of a
     signal, the rings those of a supply. The main pieces of each pair
     run side by side, and a noisy net keeps a free place between its
-    trunk and any net of a pair."""
+    trunk and any net of a pair; a shielded pair gets a supply trunk in
+    the place on either side, tied to a ring that it crosses."""
     rules = kit.RULES
     margin = nm(TRUNK_MARGIN)
     extent = painter.cell.bbox()
@@ -524,6 +526,19 @@ def join(painter, kit, tracks, rings, ports, through, probes, right, pairs=(), n
             if abs(x - other) < apart:
                 return False
         return True
+
+    def shields(first, second, low, high):
+        """Supply trunks in the places either side of a pair, each tied
+        to a ring side that it crosses, or None where there is no room."""
+        found = []
+        for guard_x in (min(first, second) - pitch, max(first, second) + pitch):
+            tied = [ring for ring in rings if ring.centre.left < guard_x < ring.centre.right
+                    and any(low < side < high for side in (ring.centre.bottom, ring.centre.top))]
+            tied.sort(key=lambda ring: ring.kind != "p+")
+            if not tied or not free(guard_x, low, high, tied[0].net):
+                return None
+            found.append((guard_x, low, high, tied[0].net))
+        return found
 
     # Each net's main piece reaches all of its tracks, or the full
     # height; the other pieces reach their own tracks and a bridge to
@@ -574,28 +589,35 @@ def join(painter, kit, tracks, rings, ports, through, probes, right, pairs=(), n
         for x in range(snap(low_x + 4), high_x + 1, 20):
             if not free(x, low, high, net):
                 continue
-            places = [None]
+            places, guards = [None], []
             if mate:
                 placed.append((x, low, high, net))
                 places = [side for side in (x + pitch, x - pitch)
                           if mate[2][0] <= side <= mate[2][1] and free(side, mate[3], mate[4], partner)]
+                if places and net in shielded:
+                    guards = shields(x, places[0], min(low, mate[3]), max(high, mate[4]))
+                    if guards is None:
+                        places = []
                 placed.pop()
                 if not places:
                     continue
             demand = sum(1 for (left, right_x), _, _ in later if left - pitch < x < right_x + pitch)
             edge = -x if net in right else x
             if best is None or (demand, edge) < best[0]:
-                best = ((demand, edge), x, places[0])
+                best = ((demand, edge), x, places[0], guards)
         if best is None:
             raise GeneratorError(f"no room for a trunk of {net}{' beside ' + partner if mate else ''} between "
                                  f"{low_x / 1000:.2f} and {high_x / 1000:.2f} um")
-        _, x, side = best
+        _, x, side, guards = best
         placed.append((x, low, high, net))
         trunks.setdefault(net, []).append((x, low, high, group, bridged))
         if mate:
             placed.append((side, mate[3], mate[4], partner))
             trunks.setdefault(partner, []).append((side, mate[3], mate[4], mate[1], "main"))
             done.add((partner, "main", id(mate[1])))
+        for guard_x, guard_low, guard_high, supply in guards:
+            placed.append((guard_x, guard_low, guard_high, supply))
+            trunks.setdefault(supply, []).append((guard_x, guard_low, guard_high, [], "shield"))
 
     # met3 pieces, via2 on the tracks, and the supplies' ring joints
     via2, via3, via = nm(rules["via2_size"]), nm(rules["via3_size"]), nm(rules["via_size"])
@@ -618,7 +640,7 @@ def join(painter, kit, tracks, rings, ports, through, probes, right, pairs=(), n
                         painter.box("via", rect(x, ring_y, via, via))
                         painter.box("met2", rect(x, ring_y, nm(PATCH), nm(PATCH)))
                         painter.box("via2", rect(x, ring_y, via2, via2))
-        x, low, high, *_ = pieces[0]
+        x, low, high, *_ = next((piece for piece in pieces if piece[4] == "main"), pieces[0])
         label = kdb.Box(x - trunk_width // 2, high - trunk_width, x + trunk_width // 2, high)
         if net in ports:
             painter.label("met3", label, net)

@@ -208,6 +208,11 @@ PAIRS = [("VINP", "VINN"), ("REFP", "REFN"), ("OUTP", "OUTN"), ("S1", "S2"), ("G
 NOISY = ["CLK", "ISOLATE", "EQUALIZEB", "OUT", "OUTB", "BN", "BP", "SN", "SP", "T", "VCS", "CMS", "SC"]
 
 
+# The StrongARM's inner pairs, whose imbalance the latch amplifies, get a
+# supply trunk on either side as a shield.
+SHIELDED = [("P1", "P2"), ("XN", "XP")]
+
+
 def layout(painter, kit, device_map, counts, name="lisfa_comparator"):
     return blocks.draw(painter, kit, device_map, netlist(name, counts), FLOORPLAN, THROUGH, PROBES, RIGHT,
-                       PAIRS, NOISY)
+                       PAIRS, NOISY, SHIELDED)
