@@ -87,9 +87,12 @@ The table below holds the fourteen findings of the first review.
      - With σ = 5.5 mV the mean ± 3σ of 40 samples exceeds 20 mV in about
        7% of seeds, about a quarter over four offset rows.
      - σ at most 4.8 mV with at most 1 mV systematic.
-     - Part 2: the offset bench at tt, ss_hot and ff_hot in ``signoff
-       run``, on the schematic until the layout exists; the offset sigma
-       check of ``make sizing``; ``make offset-mc`` for more samples.
+     - Part 2: the offset rows at tt, ss_hot and ff_hot in ``signoff
+       run``, on the extracted comparator since its layout (the
+       ``.ci/run`` named in ``doc/comparator_sky130.rst`` Section 9:
+       sigma 3.6 to 4.6 mV, and a systematic offset of the layout); the
+       offset sigma check of ``make sizing``; ``make offset-mc`` for more
+       schematic samples.
    * - R7
      - medium
      - Offset judged at tt only misses ss_cold, where the low pair starves
@@ -98,9 +101,11 @@ The table below holds the fourteen findings of the first review.
      - Offset rows sample mismatch at tt, ss_hot and ff_hot, where the
        schematic's spread was widest. The sizing code refers the latch
        offset through the lowest gain over corners.
-     - Part 2: the offset rows at ss_hot and ff_hot in every sign-off
-       run, and the offset sigma check of ``make sizing``, which refers
-       the latch through the lowest gain over corners.
+     - Part 2: the offset rows at tt, ss_hot and ff_hot in every
+       sign-off run, on the extracted comparator (the corners of the
+       locked rows changed from tt and ss_cold to these three), and the
+       offset sigma check of ``make sizing``, which refers the latch
+       through the lowest gain over corners.
    * - R8
      - medium
      - On SG13G2 an output common mode of 0.80 V leaves 0.13 V across
@@ -134,9 +139,11 @@ The table below holds the fourteen findings of the first review.
        removes a whole ring.
      - Part 1: ``tests/test_rings.py`` (one-pitch gap under intact metal,
        1 dbu gaps, missing corner and side contacts, missing ring, a pitch
-       just past the limit, bad input) and the ``ring_segment`` and
-       ``ring_missing`` faults of ``signoff/lisfa_sky130.toml``. Part 4:
-       the same faults on SG13G2.
+       just past the limit, bad input). Part 2: the ``ring_segment`` and
+       ``ring_missing`` faults of ``signoff/lisfa_sky130.toml`` on the
+       comparator's five rings (lowest p+ ring cut, top n+ ring removed),
+       caught in the faults check of every ``signoff run``. Part 4: the
+       same faults on SG13G2.
    * - R12
      - low
      - A stuck flash gives zero signal and noise power, so ENOB prints nan.
@@ -147,11 +154,15 @@ The table below holds the fourteen findings of the first review.
      - low
      - Eight bisection steps end at 0.68 mV on SKY130, so "1 mV beyond the
        threshold" can be anywhere from 0.66 to 1.34 mV.
-     - Twelve steps, about 43 µV, in the offset and decision benches.
-     - Part 2: both benches bisect in twelve steps. The decision bench
-       reads behavioural comparators of 0.4 and 0.8 ns delay within 2%,
-       and the offset bench reads a 7.00 mV source within its final step
-       (``tests/test_benches.py``).
+     - Twelve steps, about 43 µV, in the decision bench; a final step
+       under 0.1 mV in the offset bench, which is ample for its ±20 mV
+       rows.
+     - Part 2: the decision bench bisects in twelve steps and reads
+       behavioural comparators of 0.4 and 0.8 ns delay within 2%. The
+       offset bench bisects ±25 mV in nine steps (0.098 mV), the top pair
+       ±0.75 mV about the mid-scale result in four, widens to ±1 LSB
+       where a bracket edge never moved, and reads a 7.00 mV source
+       within its final step (``tests/test_benches.py``).
    * - R14
      - low
      - The specification asks for KLayout LVS on SG13G2, while ``signoff``
@@ -202,7 +213,9 @@ kickback bench with the rule of S1.
      - Part 2: the decision bench times the last crossing and checks both
        outputs at the end of the period; ``tests/test_benches.py`` runs
        it on a behavioural comparator with such a pulse, correct and
-       wrong.
+       wrong. In ``signoff run`` it judges the extracted comparator at
+       every corner (``doc/comparator_sky130.rst`` Section 9), where the
+       decisions below the threshold come out wrong.
 
 4 Cases of the comparator review
 ================================

@@ -169,3 +169,27 @@ def test_shielded_pairs_between_supply_trunks(comparator_layout):
     for first, second in comparator.SHIELDED:
         xs = sorted(next(piece[0] for piece in trunks[net] if piece[4] == "main") for net in (first, second))
         assert {xs[0] - pitch, xs[1] + pitch} <= shields, (first, second)
+
+
+# ── channels given by the floorplan ───────────────────────────
+
+def given_case():
+    row = [blocks.fingers(["left", "right"], devices(), "VSS")]
+    plan = blocks.channels(row, {"A", "B", "S", "G", "H"})
+    return plan, row
+
+
+def test_given_channels_in_their_order():
+    plan, row = given_case()
+    given = blocks.given_channels(plan, (("S", "G", "A"), ("H", "B", "S")), row, {"A", "B", "S"})
+    assert given.above == ["S", "G", "A"] and given.below == ["H", "B", "S"]
+
+
+@pytest.mark.parametrize("order, words", [((("G",), ("H", "B", "S")), "leave out A"),
+                                          ((("H", "A", "S"), ("B", "S")), "leave out G"),
+                                          ((("G", "A", "Q"), ("H", "B", "S")), "name Q"),
+                                          ((("G", "A", "A"), ("H", "B", "S")), "names a net twice")])
+def test_given_channels_refused(order, words):
+    plan, row = given_case()
+    with pytest.raises(GeneratorError, match=words):
+        blocks.given_channels(plan, order, row, {"A", "B", "S"})

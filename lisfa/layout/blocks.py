@@ -35,8 +35,9 @@ BRIDGE_REACH  = 1.50     # a piece beyond its tracks, for its bridge
 
 @dataclass(frozen=True)
 class Block:
-    name: str
-    rows: tuple          # each row 'a b | c d': devices by finger, | breaks the diffusion
+    name:     str
+    rows:     tuple          # each row 'a b | c d': devices by finger, | breaks the diffusion
+    channels: tuple = ()     # for each row, its tracks above and below nearest first, or None
 
 
 @dataclass(frozen=True)
@@ -228,7 +229,27 @@ def track_offset(kit, levels, k):
     return pads + nm(CHANNEL_GAP) + nm(TRACK_WIDTH) // 2 + k * nm(TRACK_PITCH)
 
 
-def draw_mos_block(painter, kit, unit, rows, contacted):
+def given_channels(plan, order, row, contacted):
+    """The channels of a row in the order its floorplan gives, checked
+    against the pad sides and the contacted regions. A net may take a
+    track on both sides, so that both halves of a mirrored row see it."""
+    above, below = (list(nets) for nets in order)
+    missing = [net for net in plan.top if net not in above] + [net for net in plan.bottom if net not in below]
+    regions = {net for diffusion in row for net in [diffusion[0][1]] + [finger[2] for finger in diffusion]}
+    missing += sorted(net for net in regions & contacted if net not in above and net not in below)
+    if missing:
+        raise GeneratorError(f"the channels given leave out {', '.join(missing)}")
+    known = set(plan.top) | set(plan.bottom) | (regions & contacted)
+    strange = sorted({net for net in above + below if net not in known})
+    if strange:
+        raise GeneratorError(f"the channels given name {', '.join(strange)}, which the row does not reach")
+    for nets in (above, below):
+        if len(set(nets)) != len(nets):
+            raise GeneratorError("a channel given names a net twice")
+    return Channels(plan.top, plan.bottom, above, below)
+
+
+def draw_mos_block(painter, kit, unit, rows, contacted, orders=()):
     """Rows of diffusions bottom up. rows holds, for each row, its
     diffusions as lists of (gate, left, right, device). Gates strap on
     li to met1 spines, top pads to the left and bottom pads to the right;
@@ -244,6 +265,9 @@ def draw_mos_block(painter, kit, unit, rows, contacted):
     w = nm(unit.w)
     drawn = Drawn(kdb.Box())
     plans = [channels(row, contacted) for row in rows]
+    for number, order in enumerate(orders):
+        if order is not None:
+            plans[number] = given_channels(plans[number], order, rows[number], contacted)
     y = 0
     for number, (row, plan) in enumerate(zip(rows, plans)):
         if number:
@@ -428,7 +452,7 @@ def draw(painter, kit, device_map, circuit, plan, through, probes=(), right=(), 
                 else:
                     rows = [[fingers(tokens, devices, band.body) for tokens in segments(row)] for row in block.rows]
                     unit = block_unit(block, rows, devices, device_map)
-                    drawn = draw_mos_block(local, kit, unit, rows, contacted)
+                    drawn = draw_mos_block(local, kit, unit, rows, contacted, block.channels)
                 drawn_blocks.append((child, drawn))
             tiers.append(drawn_blocks)
         drawn_tiers.append(tiers)

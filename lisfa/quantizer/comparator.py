@@ -171,24 +171,32 @@ FLOORPLAN = [
                          "dummy input_vinn input_refp input_vinp input_refn "
                          "input_refn input_vinp input_refp input_vinn dummy")),
          Block("clamp", ("clamp_p clamp_n clamp_n clamp_p clamp_p clamp_n clamp_n clamp_p",)),
-         Block("hold", ("dummy hold_p hold_n dummy",))),
+         Block("hold", ("dummy hold_p hold_n dummy",), ((("GP", "VSS"), ("GN", "VSS")),))),
     )),
     Band("p+", "VSS", (
         (Resistors("sense", tuple([f"sense_p_{k}" for k in range(4)] + [f"sense_n_{k}" for k in range(3, -1, -1)]),
                    fold=8),
-         Block("latch_input", ("dummy latch_input_p latch_input_n dummy | dummy latch_input_n latch_input_p dummy",)),
-         Block("latch_n", ("dummy latch_tail latch_tail dummy | dummy latch_cross_np dummy | "
+         Block("latch_input", ("dummy latch_input_p latch_input_n dummy | dummy latch_input_n latch_input_p dummy",),
+               ((("GP", "P1", "T", "VSS"), ("GN", "P2", "T")),)),
+         Block("latch_n", ("dummy latch_cross_np dummy | dummy latch_tail latch_tail dummy | "
                            "dummy latch_cross_nn dummy",
-                           "buffer_xn_n buffer_bn_n | buffer_xp_n buffer_bp_n | "
-                           "nand_out_na nand_out_nb nand_outb_nb nand_outb_na"))),
+                           "nand_out_na nand_out_nb | buffer_xn_n buffer_bn_n | buffer_xp_n buffer_bp_n | "
+                           "nand_outb_na nand_outb_nb"),
+               ((("P1", "XN", "XP", "P2"), ("CLK", "VSS", "T")),
+                (("SN", "XN", "XP", "SP", "VSS"), ("OUTB", "BN", "BP", "OUT", "VSS"))))),
     )),
     Band("n+", "VDD", (
-        (Block("switch", ("dummy isolate_p dummy | dummy isolate_n dummy",)),
-         Block("equalizer", ("equalize equalize | dummy equalize_held dummy",)),
-         Block("reset", ("reset_xn reset_xp | reset_p1 reset_p2",)),
+        (Block("switch", ("dummy isolate_p dummy | dummy isolate_n dummy",),
+               ((("OUTP", "ISOLATE", "OUTN"), ("GP", "VDD", "GN")),)),
+         Block("equalizer", ("equalize equalize | dummy equalize_held dummy",),
+               ((("OUTP", "EQUALIZEB", "OUTN"), ("GP", "VDD", "GN")),)),
+         Block("reset", ("reset_xn reset_xp | reset_p1 reset_p2",),
+               ((("XN", "CLK", "XP"), ("P1", "VDD", "P2")),)),
          Block("latch_p", ("dummy latch_cross_pp latch_cross_pn dummy",
-                           "buffer_xn_p buffer_bn_p | buffer_xp_p buffer_bp_p | "
-                           "nand_out_pa nand_out_pb nand_outb_pb nand_outb_pa"))),
+                           "nand_out_pa nand_out_pb | buffer_xn_p buffer_bn_p | buffer_xp_p buffer_bp_p | "
+                           "nand_outb_pa nand_outb_pb"),
+               ((("XP", "VDD"), ("XN", "VDD")),
+                (("SN", "XN", "XP", "SP", "VDD"), ("OUTB", "BN", "BP", "OUT", "VDD"))))),
     )),
 ]
 

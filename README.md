@@ -11,7 +11,7 @@ Two commands do all the set-up on a fresh machine. Both create the venv `.venv` 
 | command | what it does |
 |---|---|
 | `make` | builds every netlist and layout on the default kit (`KIT=sky130`) into `build/` |
-| `make test` | builds, runs pytest, the comparator sizing checks and the loaded runs, runs `signoff run` on every configuration in `signoff/`, checks the ladder resistance, prints the bench times and `signoff/pending` |
+| `make test` | builds, runs pytest, the comparator sizing checks and the loaded runs, runs `signoff run` on every configuration in `signoff/`, checks the ladder resistance and the comparator's output wiring, prints the bench times and `signoff/pending` |
 
 `.ci/run` installs the system packages it needs and then calls `make test`.
 
@@ -49,24 +49,27 @@ The ladder's ports are TAP0 to TAP16 and the ring net, which is also the third t
 
 ## 4 Comparator and flash
 
-`lisfa_comparator`, `lisfa_bias`, `lisfa_clock` and `lisfa_flash4` are built as schematics from the device map `lisfa/quantizer/maps/sky130.json` that the sizing code writes. The comparator's preamplifier reaches its StrongARM latch through switches that open on the rising edge, and its outputs are shorted for the first few nanoseconds after the falling edge; `lisfa_clock` makes the three clocks for all fifteen comparators, and `lisfa_bias` makes VCMO. Their design, sizing and bench results are in `doc/comparator_sky130.rst`.
+`lisfa_comparator`, `lisfa_bias`, `lisfa_clock` and `lisfa_flash4` are built as schematics from the device map `lisfa/quantizer/maps/sky130.json` that the sizing code writes. The comparator's preamplifier reaches its StrongARM latch through switches that open on the rising edge, and its outputs are shorted for the first few nanoseconds after the falling edge; `lisfa_clock` makes the three clocks for all fifteen comparators, and `lisfa_bias` makes VCMO. Their design, sizing, layout and bench results are in `doc/comparator_sky130.rst`.
+
+The comparator, the bias block and the clock block are laid out by `lisfa/layout/blocks.py` from a floorplan table in each module: rings of tiers of blocks, each block rows of one unit geometry with one finger per unit, joined by metal-3 trunks and metal-4 bridges. The schematic holds the dummies that the floorplan draws. `signoff` extracts these three cells with capacitance only; why is in `doc/comparator_sky130.rst` Section 8. `lisfa_flash4` has no layout yet.
 
 `lisfa_flash4` holds the ladder (the `lisfa_ladder` test cell's netlist), `lisfa_bias`, `lisfa_clock` and fifteen comparators; comparator k takes tap k as REFP and tap 16-k as REFN, and its OUT is D k. Its netlist is hierarchical: every subcircuit is written once, children first.
 
-Three benches run in `signoff run`: `benches/offset.sp` bisects the threshold at mid scale and at the +7 LSB references in each mismatch sample, `benches/decision.sp` times a decision at 1 mV beyond the threshold after an opposite full-scale decision, and `benches/kickback.sp` clocks the flash for sixteen cycles and prints the largest tap deviation around the rising edges (`tap_mv`) and away from them (`input_mv`). Until the layouts exist, these rows hold on the schematic only. A fourth bench, `benches/history.sp`, bisects the comparator's threshold after a full-scale input of either sign and after a neutral one and prints the largest shift (`history_mv`); no row of the specification uses it, so it runs in `make loaded` only.
+Three benches run in `signoff run`: `benches/offset.sp` bisects the threshold at mid scale and at the +7 LSB references in each mismatch sample, `benches/decision.sp` times a decision at 1 mV beyond the threshold after an opposite full-scale decision, and `benches/kickback.sp` clocks the flash for sixteen cycles and prints the largest tap deviation around the rising edges (`tap_mv`) and away from them (`input_mv`). The offset and decision rows are judged on the extracted comparator; the kickback row holds on the flash schematic until the flash is laid out. A fourth bench, `benches/history.sp`, bisects the comparator's threshold after a full-scale input of either sign and after a neutral one and prints the largest shift (`history_mv`); no row of the specification uses it, so it runs in `make loaded` only.
 
 ## 5 Other targets
 
 | target | what it does |
 |---|---|
 | `make venv` | creates `.venv` |
-| `make sizing` | simulates the comparator at comparators 1, 8 and 15 at every corner, with 50 fF on each preamplifier output, and runs the sizing checks, the full-scale operating point among them; fails when the committed device map differs from the sizing |
-| `make loaded` | runs the kickback bench with no added load and with 50 fF on each preamplifier output, and the decision and history benches with 50 fF, at every corner, against the design targets of 5 mV, 5 ns and 0.1 mV (part of `make test`) |
+| `make sizing` | simulates the comparator at comparators 1, 8 and 15 at every corner, with 100 fF on each preamplifier output, and runs the sizing checks, the full-scale operating point among them; fails when the committed device map differs from the sizing |
+| `make loaded` | runs the kickback bench with no added load and with 100 fF on each preamplifier output, and the decision and history benches with 100 fF, at every corner, against the design targets of 5 mV, 5 ns and 0.1 mV (part of `make test`) |
 | `make sizing-write` | writes the device map of the sizing |
 | `make offset-mc SAMPLES=N` | runs the offset bench with N mismatch samples at every corner |
 | `make tables` | writes the unit-device tables of `lisfa/quantizer/tables/sky130` |
 | `make check-rings` | runs the guard-ring closure check on `build/gds` |
 | `make check-ladder` | simulates the extracted ladder at tt and compares each segment with the hand figure (part of `make test`) |
+| `make check-wiring` | sums the extracted capacitance of each preamplifier output, its partner counted twice, against the sizing's 100 fF (part of `make test`) |
 | `make bench-generate` | times the generation of every cell, netlist and GDS, into `build/bench` |
 | `make bench-times` | prints the time of each bench run of the last `signoff run`, by corner |
 | `make clean` | removes `build/` |
