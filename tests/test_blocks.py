@@ -193,3 +193,13 @@ def test_given_channels_refused(order, words):
     plan, row = given_case()
     with pytest.raises(GeneratorError, match=words):
         blocks.given_channels(plan, order, row, {"A", "B", "S"})
+
+
+def test_only_through_nets_reach_the_edges(comparator_layout):
+    layout, cell, _, trunks, comparator = comparator_layout
+    box = cell.bbox()
+    for net, pieces in trunks.items():
+        if net in comparator.THROUGH:
+            continue
+        for x, low, high, *_ in pieces:
+            assert box.bottom < low and high < box.top, net

@@ -28,6 +28,7 @@ TRUNK_MARGIN  = 0.20     # via2 centre to a track end
 TRUNK_LENGTH  = 0.80     # least met3 length, for its area rule
 PATCH         = 0.38     # met2 under a via2 on a ring
 BRIDGE_REACH  = 1.50     # a piece beyond its tracks, for its bridge
+EDGE_CLEAR    = 0.50     # cell edge to a trunk that does not run through
 
 
 
@@ -536,6 +537,10 @@ def join(painter, kit, tracks, rings, ports, through, probes, right, pairs=(), n
         raise GeneratorError(f"ports {', '.join(sorted(missing))} reach no track")
     wanted = [net for net, found in by_net.items() if len(found) > 1 or net in ports or net in supplies]
 
+    # Only the nets that run the full height reach the cell's edges; the
+    # others stop short, so that a neighbour abutted mirrored meets none.
+    inside = extent.enlarged(0, -nm(EDGE_CLEAR))
+
     placed = []    # (x, low, high, net) of every trunk piece
     pitch = nm(TRUNK_PITCH)
     paired = {net: partner for pair in pairs for net, partner in (pair, pair[::-1])}
@@ -580,15 +585,15 @@ def join(painter, kit, tracks, rings, ports, through, probes, right, pairs=(), n
             if number == 0 and full:
                 low, high = extent.bottom, extent.top
             elif number == 0:
-                low = max(min(ys) - (nm(BRIDGE_REACH) if len(groups) > 1 else 0), extent.bottom)
-                high = min(max(ys) + (nm(BRIDGE_REACH) if len(groups) > 1 else 0), extent.top)
+                low = max(min(ys) - (nm(BRIDGE_REACH) if len(groups) > 1 else 0), inside.bottom)
+                high = min(max(ys) + (nm(BRIDGE_REACH) if len(groups) > 1 else 0), inside.top)
             elif net in supplies and all(around):
                 low = min(inside[0].centre.bottom for inside in around) - nm(PATCH)
                 high = max(inside[0].centre.top for inside in around) + nm(PATCH)
             else:
                 reach_y = nm(BRIDGE_REACH)
-                low = max(min(group_ys) - reach_y, extent.bottom)
-                high = min(max(group_ys) + reach_y, extent.top)
+                low = max(min(group_ys) - reach_y, inside.bottom)
+                high = min(max(group_ys) + reach_y, inside.top)
                 bridged = "bridge"
             if high - low < nm(TRUNK_LENGTH):
                 middle = (low + high) // 2
@@ -649,21 +654,19 @@ def join(painter, kit, tracks, rings, ports, through, probes, right, pairs=(), n
     for net, pieces in trunks.items():
         end = nm(rules["met3_via2_end"]) + via2 // 2
         for x, low, high, group, _ in pieces:
-            ys = [track.y for track in group]
+            joints = [ring_y for ring in rings if ring.net == net and ring.centre.left < x < ring.centre.right
+                      for ring_y in (ring.centre.bottom, ring.centre.top) if low < ring_y < high]
+            ys = [track.y for track in group] + joints
             box = kdb.Box(x - trunk_width // 2, min([low] + [y - end for y in ys]),
                           x + trunk_width // 2, max([high] + [y + end for y in ys]))
             painter.box("met3", box)
             for track in group:
                 painter.box("via2", rect(x, track.y, via2, via2))
                 extend(painter, track, x, nm(rules["met2_via2_end"]) + via2 // 2)
-            for ring in rings:
-                if ring.net != net:
-                    continue
-                for ring_y in (ring.centre.bottom, ring.centre.top):
-                    if low < ring_y < high and ring.centre.left < x < ring.centre.right:
-                        painter.box("via", rect(x, ring_y, via, via))
-                        painter.box("met2", rect(x, ring_y, nm(PATCH), nm(PATCH)))
-                        painter.box("via2", rect(x, ring_y, via2, via2))
+            for ring_y in joints:
+                painter.box("via", rect(x, ring_y, via, via))
+                painter.box("met2", rect(x, ring_y, nm(PATCH), nm(PATCH)))
+                painter.box("via2", rect(x, ring_y, via2, via2))
         x, low, high, *_ = next((piece for piece in pieces if piece[4] == "main"), pieces[0])
         label = kdb.Box(x - trunk_width // 2, high - trunk_width, x + trunk_width // 2, high)
         if net in ports:
