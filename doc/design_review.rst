@@ -89,8 +89,8 @@ The table below holds the fourteen findings of the first review.
      - σ at most 4.8 mV with at most 1 mV systematic.
      - Part 2: the offset rows at tt, ss_hot and ff_hot in ``signoff
        run``, on the extracted comparator since its layout (the
-       ``.ci/run`` named in ``doc/comparator_sky130.rst`` Section 9:
-       sigma 3.6 to 4.6 mV, and a systematic offset of the layout); the
+       run named in ``doc/comparator_sky130.rst`` Section 9: sigma 3.1
+       to 4.0 mV, mean -0.25 to -1.43 mV); the
        offset sigma check of ``make sizing``; ``make offset-mc`` for more
        schematic samples.
    * - R7
@@ -354,3 +354,165 @@ give its findings, what was changed, and the run that covers each.
      - None yet.
      - The power check of ``make sizing`` (0.891 mW); the fft bench's
        ``power_mw`` when it exists.
+
+6 Layout of the comparator
+==========================
+
+The layout of ``lisfa_comparator``, ``lisfa_bias`` and ``lisfa_clock``
+(``doc/comparator_sky130.rst`` Sections 7 to 9) gave the cases below, L1
+to L3 from the work itself and L4 from the latch fault. Each row names
+the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - L1
+     - high
+     - The first placement of the metal-3 trunks put ISOLATE beside GN
+       alone, 5.6 fF more into GN than into GP; the extracted comparator
+       had a mean offset near 30 mV in three samples at tt.
+     - Pairs side by side with clock-like nets a place apart, supply
+       shields beside P1/P2 and XN/XP, and the channels of the
+       StrongARM, switch, equaliser, reset and hold rows given in
+       mirrored order.
+     - The offset rows on the extracted comparator in ``signoff run``;
+       ``tests/test_blocks.py`` checks the pairs and shields in the
+       drawn cell.
+   * - L2
+     - high
+     - With resistance, the extraction gave the comparator 15,309
+       resistors, most from the guard rings and the substrate, and one
+       bisection step took 7 to 30 s; KLU needed up to 16 Newton
+       iterations a time point at some ring pitches.
+     - The quantizer cells are extracted with capacitance only; the test
+       cells keep ``rc``.
+     - ``signoff/lisfa_sky130.toml``; open in ``signoff/pending``
+       (``lisfa:cell:comparator_sky130``) since the issue asked for
+       ``rc``.
+   * - L3
+     - high
+     - After an opposite full-scale input the decision 1 mV below the
+       threshold is wrong on the extracted comparator, while the
+       schematic decides it correctly: the output common mode is still
+       recovering at the decision edge, and the StrongARM's offset at
+       that common mode differs from the settled one.
+     - None yet; a mirrored StrongARM and a reset of the output common
+       mode are the candidates.
+     - The decision row in ``signoff run``; listed in
+       ``signoff/pending``.
+   * - L4
+     - medium
+     - ``tests/faults/latch_half_width.patch`` halves latch_input_p. On
+       the extracted comparator it moves the mean offset by +9.92 mV at
+       tt, +6.72 mV at ss_hot and +22.82 mV at ff_hot; the first
+       schematic moved it by about +9.4 mV at ss_hot, the schematic of
+       commit 9a4a9fa by -6.0 mV (``signoff sim --schematic``).
+     - None needed; the fault is an entry of ``signoff/lisfa_sky130.toml``
+       and is caught at tt (3σ bound 20.18 mV) and ff_hot (34.90 mV).
+     - The faults check of ``signoff run`` on ``offset_mid``; the shift
+       at each corner is in ``doc/comparator_sky130.rst`` Section 9.
+
+7 Review of the layout
+======================
+
+A review of the layout was made without any part in it and with only
+the requirements and the built views. It measured on copies of the
+extracted netlists, with the benches' decks, at commit ba90577. The rows
+below give its findings, the change made, and the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - W1
+     - high
+     - The decision row fails on the extracted comparator at tt, ss_cold
+       and ss_hot: 1 mV below the -5.92 mV threshold after a +0.7 V
+       history it ends with OUT high. With the paired couplings made
+       equal it passed at tt (2.31 and 2.47 ns); the wiring doubles the
+       delay against 1.26 and 1.39 ns without it.
+     - The channel orders of W2 and W4; the decision still fails (L3).
+     - The decision row in ``signoff run``.
+   * - W2
+     - high
+     - GP-ISOLATE 1.290 fF against GN-ISOLATE 0.511 fF, from the switch
+       block's channel order ISOLATE, GP, GN; equalising these two alone
+       moved the threshold at tt from -5.91 to -1.32 mV.
+     - The switch and equaliser rows put the clock between the outputs
+       and the supply between GP and GN.
+     - The offset rows on the extracted comparator; the threshold of the
+       decision bench at tt moved from -5.9 to -0.8 mV.
+   * - W3
+     - medium
+     - A systematic offset of about -6 mV left little margin: tt bounds
+       -16.33 to 6.10 mV.
+     - As W2 and W4.
+     - The offset rows at tt, ss_hot and ff_hot.
+   * - W4
+     - medium
+     - XN-CLK 1.97 against XP-CLK 0.28 fF, XP-SN 3.66 against XN-SP
+       0.15 fF, XN-T and P2-T imbalanced, from the StrongARM row's
+       channels CLK, XN, T, P2 over XP, VSS, P1.
+     - The StrongARM rows ordered so that the gate nets mirror, and their
+       channels given as P1, XN, XP, P2 over CLK, VSS, T and SN, XN, XP,
+       SP over OUTB, BN, BP, OUT.
+     - ``tests/test_blocks.py`` (channels given in their order, refused
+       when incomplete); the offset rows.
+   * - W5
+     - high
+     - 4,271 µm² against the 1,700 µm² aimed at.
+     - None yet.
+     - ``signoff`` prints ``lisfa_comparator.area_um2``; listed in
+       ``signoff/pending``.
+   * - W6
+     - medium
+     - REFP and REFN end about 11 µm in from the left edge, behind
+       fourteen trunks, and no rule places them at the side.
+     - None yet; the flash layout must bring them out.
+     - Listed with the flash in ``signoff/pending``.
+   * - W7
+     - medium
+     - ISOLATE runs between VBN and VBP for the full height, 9.2 fF to
+       each per comparator.
+     - None yet.
+     - None; the extracted flash will show it.
+   * - W8
+     - medium
+     - The through nets of the bias and clock cells do not line up with
+       the comparator's, and the built clock view was older than the
+       engine.
+     - The clock view is rebuilt with every build; alignment waits for
+       the flash floorplan.
+     - Listed with the flash in ``signoff/pending``.
+   * - W9
+     - medium
+     - VINN-EQUALIZEB 1.88 fF against VINP 0.21 fF, REFP 0.71 against
+       REFN 0.20 fF.
+     - None yet.
+     - The kickback bench on an extracted flash.
+   * - W10
+     - low
+     - OUTP 68.2 fF against OUTN 73.4 fF of wiring, OUTN-VDD 17.3 fF
+       against 4.5 fF; the clamp row without end dummies gives OUTN more
+       junction.
+     - None; equalising the output wiring moved the threshold by 0.0 mV.
+     - ``make check-wiring`` against 100 fF.
+   * - W11
+     - low
+     - Loads in the order P N N P P N and sinks in separate rows are not
+       common-centroid; the internal OUTN trunk reached the bottom edge,
+       which would short two comparators abutted mirrored.
+     - Trunks of nets that do not run through stop 0.5 µm short of the
+       edges.
+     - ``tests/test_blocks.py`` (only through nets reach the edges).

@@ -49,7 +49,7 @@ def test_missing_netlist(tmp_path, capsys):
 
 def test_garbled_capacitor(capsys):
     assert wiring.main([str(CASES / "garbled.spice"), "--allowance", "1e-13"]) == 2
-    assert "line 3: unreadable capacitor" in capsys.readouterr().out
+    assert "line 6: unreadable capacitor" in capsys.readouterr().out
 
 
 def test_net_without_capacitor(capsys):

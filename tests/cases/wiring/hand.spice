@@ -1,4 +1,7 @@
-* wiring check case: hand-made capacitors on the preamplifier outputs
+wiring check case
+* ──────────────────────────────────────────────────────────────
+* hand.spice   hand-made capacitors on the outputs
+* ──────────────────────────────────────────────────────────────
 * OUTP: 30 fF to VSS, 5 fF to VDD, 10 fF to OUTN  -> 35 + 2 x 10 = 55 fF
 * OUTN: 20 fF to VSS, 10 fF to OUTP               -> 20 + 2 x 10 = 40 fF
 .subckt lisfa_comparator OUTP OUTN VDD VSS

@@ -1,4 +1,7 @@
-* wiring check case: the hand case with OUTP and OUTN exchanged
+wiring check case
+* ──────────────────────────────────────────────────────────────
+* swapped.spice   the hand case with the outputs exchanged
+* ──────────────────────────────────────────────────────────────
 .subckt lisfa_comparator OUTP OUTN VDD VSS
 Cw0 outn__a VSS 20e-15
 Cw1 OUTN VSS__b 1e-14
