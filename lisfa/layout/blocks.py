@@ -31,7 +31,6 @@ BRIDGE_REACH  = 1.50     # a piece beyond its tracks, for its bridge
 EDGE_CLEAR    = 0.50     # cell edge to a trunk that does not run through
 
 
-
 # ── floorplan ─────────────────────────────────────────────────
 
 @dataclass(frozen=True)
@@ -364,8 +363,8 @@ def chain_nets(chain, devices):
 
 def draw_resistor_block(painter, kit, unit, block, devices, contacted, body):
     """A folded string with end dummies; each contacted tap gets a met2
-    track across the block, and each dummy's strap serves as a track
-    of the body net."""
+    track out to the block's side, and each dummy's strap serves as a
+    track of the body net."""
     nets = chain_nets(block.chain, devices)
     params = ladder.Ladder(devices[block.chain[0]].role, segments=len(block.chain), fold=block.fold,
                            dummies=block.dummies, body=body)
@@ -426,9 +425,9 @@ def needs_contact(plan, circuit, ports):
 
 
 def draw(painter, kit, device_map, circuit, plan, through, probes=(), right=(), pairs=(), noisy=(), shielded=()):
-    """The cell: bands bottom up, each a ring around blocks side by
-    side; every net with more than one track gets a met3 trunk with a
-    via2 on each. Nets in through run the cell's full height, and those
+    """The cell: bands bottom up, each a ring around tiers of blocks
+    side by side; every net with more than one track gets a met3 trunk
+    with a via2 on each. Nets in through run the cell's full height, and those
     in right take the rightmost place they can; ports are pinned on
     their trunks and probes labelled."""
     count_fingers(plan, circuit)
