@@ -49,9 +49,9 @@ The table below holds the fourteen findings of the first review.
        decision bench bisects with a neutral history, then applies ±1 mV
        after an opposite full-scale decision.
      - Part 2: the settling check of ``make sizing`` at comparators 1, 8
-       and 15 at every corner, now clocked and with 50 fF on each output
-       (C2), and the decision bench at every corner in ``signoff run``
-       and with 50 fF in ``make loaded``.
+       and 15 at every corner, now clocked and with 100 fF on each output
+       (C2), and the decision bench at every corner in ``signoff run`` on
+       the extracted comparator and with 100 fF in ``make loaded``.
    * - R3
      - high
      - At ss, 1.62 V and -40 °C a gate-driven PMOS load needs its gate
@@ -245,8 +245,9 @@ the first comparator and on the present one.
        preamplifier from the rising edge until after the reset, so its
        kick stays on the held gates.
      - ``benches/kickback.sp`` in ``signoff run`` (kickback/schematic)
-       and in ``make loaded`` with no load and with 50 fF, against 5 mV
-       at every corner: 2.30 mV at worst.
+       and in ``make loaded`` with no load and with 100 fF, against 5 mV
+       at every corner: 2.25 mV at worst (``doc/comparator_sky130.rst``
+       Section 6).
    * - C2
      - high
      - With 50 fF on each preamplifier output the first comparator
@@ -257,9 +258,10 @@ the first comparator and on the present one.
      - The outputs are shorted from the falling edge until the input
        ramp has ended, so every decision starts from the same state; the
        sizing's settling check runs clocked with 50 fF.
-     - The settling check of ``make sizing`` with 50 fF (below 0.0005
-       mV at worst) and the decision bench with 50 fF in ``make loaded`` against
-       5 ns (1.38 ns at worst).
+     - The settling check of ``make sizing`` with 100 fF (0.003 mV at
+       worst) and the decision bench with 100 fF in ``make loaded``
+       against 5 ns (1.53 ns at worst); on the extracted comparator the
+       decision row is missed (L3).
    * - C3
      - medium
      - At a full-scale input the clamps (threshold 0.84 V with body
@@ -297,7 +299,7 @@ give its findings, what was changed, and the run that covers each.
        to 0.61 to 0.72 V and keep 15 to 36% of the sampled difference; a
        1 mV decision at ss_cold took 5.06 ns.
      - 2/1 µm gate capacitors on GP and GN.
-     - The decision bench with 50 fF in ``make loaded``: 1.38 ns at
+     - The decision bench with 100 fF in ``make loaded``: 1.53 ns at
        ss_cold.
    * - V2
      - high
@@ -310,21 +312,21 @@ give its findings, what was changed, and the run that covers each.
        the isolation switches after the first one had cleared the
        outputs; in a scratch run the threshold shift after a full-scale
        input fell from 0.27 to 0.04 mV at ff_hot with it.
-     - ``benches/history.sp`` in ``make loaded`` with 50 fF at every
+     - ``benches/history.sp`` in ``make loaded`` with 100 fF at every
        corner bisects the threshold after a full-scale input of either
        sign and after a neutral one, against 0.1 mV, a tenth of the
-       decision's overdrive: 0.004 mV at every corner. The full-scale
-       check of ``make sizing``
-       covers the held state (listed miss). No check reads the common
-       mode at the decision edge itself.
+       decision's overdrive: 0.004 to 0.011 mV. The full-scale check of
+       ``make sizing`` covers the held state (listed miss). No check reads
+       the common mode at the decision edge itself, which the extracted
+       comparator's decision miss (L3) points at.
    * - V3
      - high
      - No mismatch run had been made since the change; extra capacitance
        on XN moved the threshold by several millivolts.
      - None needed if the rows hold.
-     - The offset rows at tt, ss_hot and ff_hot in ``signoff run``: 3σ
-       bounds within -11.86 and 12.73 mV, sigma 3.6 to 4.1 mV
-       (``doc/comparator_sky130.rst`` Section 7).
+     - The offset rows at tt, ss_hot and ff_hot in ``signoff run`` on
+       the extracted comparator: 3σ bounds within -13.34 and 10.42 mV,
+       sigma 3.1 to 4.0 mV (``doc/comparator_sky130.rst`` Section 9).
    * - V4
      - medium
      - EQUALIZEB stayed low 10.8 ns at ss_cold, leaving 9.2 ns of
