@@ -122,16 +122,11 @@ def test_tracks_apart_make_two_groups(order):
 
 @pytest.fixture(scope="module")
 def comparator_layout():
+    from lisfa import build
     from lisfa.kits import get_kit
-    from lisfa.layout.geometry import Painter
-    from lisfa.quantizer import comparator, flash, maps
-    kit = get_kit("sky130")
-    units, counts = maps.read("sky130")
-    layout = kdb.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell("lisfa_comparator")
-    trunks = comparator.layout(Painter(cell, kit.read_layer_map()), kit, flash.device_map(kit, units), counts)
-    return layout, cell, kit, trunks, comparator
+    from lisfa.quantizer import comparator
+    painter, trunks = build.quantizer_layout("sky130", "lisfa_comparator")
+    return painter.cell.layout(), painter.cell, get_kit("sky130"), trunks, comparator
 
 
 def texts(layout, cell, layer):

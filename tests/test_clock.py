@@ -8,10 +8,9 @@ import klayout.db as kdb
 import pytest
 
 from lisfa import build, ngspice
-from lisfa.kits import get_kit, sky130
+from lisfa.kits import sky130
 from lisfa.layout import blocks
-from lisfa.layout.geometry import Painter
-from lisfa.quantizer import clock, flash, loaded, maps
+from lisfa.quantizer import clock, loaded
 
 RISE, FALL = 1e-9, 21e-9     # s, CLK edges
 LOAD       = 15              # comparators on each phase
@@ -94,13 +93,7 @@ METALS = ["li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4"]
 
 @pytest.fixture(scope="module")
 def drawn():
-    kit = get_kit("sky130")
-    units, counts = maps.read("sky130")
-    layout = kdb.Layout()
-    layout.dbu = 0.001
-    painter = Painter(layout.create_cell("lisfa_clock"), kit.read_layer_map())
-    trunks = clock.layout(painter, kit, flash.device_map(kit, units), counts)
-    return painter, trunks
+    return build.quantizer_layout("sky130", "lisfa_clock")
 
 
 def test_ports_run_the_full_height(drawn):

@@ -394,12 +394,6 @@ def draw_resistor_block(painter, kit, unit, block, devices, contacted, body):
 
 # ── assembly ──────────────────────────────────────────────────
 
-def band_kind(band):
-    if band.ring not in guardring.KINDS:
-        raise GeneratorError(f"ring type {band.ring!r} is neither p+ nor n+")
-    return band.ring
-
-
 def needs_contact(plan, circuit, ports):
     """Nets that a region or tap must reach by metal: ports, and nets
     met at more than one region, tap or gate."""
@@ -439,7 +433,6 @@ def draw(painter, kit, device_map, circuit, plan, through, probes=(), right=(), 
     # every block drawn once, at its own origin
     drawn_tiers = []
     for band in plan:
-        band_kind(band)
         tiers = []
         for tier in band.tiers:
             drawn_blocks = []
