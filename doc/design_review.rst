@@ -79,9 +79,13 @@ The table below holds the fourteen findings of the first review.
        do not fit the CI time on 2 cores.
      - 100 core-minutes split per bench; one ngspice run per bench and
        corner with loops inside; one latch-fault entry.
-     - Every part: ``signoff run`` prints the time of each check in CI.
-       Part 3: the first extracted flash is timed on 2 cores before its
-       benches are written.
+     - Every part: ``signoff run`` prints the time of each check in CI,
+       and ``make bench-times`` the time of each bench run by corner.
+       Part 2a: the schematic flash and a flash of the extracted
+       comparator, bias and clock were timed at the flash benches'
+       steps; the figures and what the extracted flash will cost
+       against the split are in ``doc/flash_sky130.rst`` Section 7. Part
+       3: the first extracted flash is timed on 2 cores.
    * - R6
      - medium
      - With σ = 5.5 mV the mean ± 3σ of 40 samples exceeds 20 mV in about
@@ -126,8 +130,13 @@ The table below holds the fourteen findings of the first review.
        without a flag.
      - The bracket is checked first and widened to full scale where it
        does not hold.
-     - Part 3: a thresholds bench case with a threshold outside the
-       bracket.
+     - Part 2a: ``benches/thresholds.sp`` tries every bracket edge
+       that never moved and widens a failing one to ±8 LSB.
+       ``tests/test_thresholds.py`` runs it on a behavioural flash with
+       comparators 4 and 12 four LSB from their places, as under the
+       planted 4-to-12 short, and one 1.2 LSB off: all three are said to
+       be widened and found within 0.68 mV; a comparator stuck high or
+       low voids the run.
    * - R11
      - low
      - Deleting a whole ring side is also caught by a metal-only check,
@@ -149,7 +158,9 @@ The table below holds the fourteen findings of the first review.
      - A stuck flash gives zero signal and noise power, so ENOB prints nan.
      - The spectrum code voids the measure when either power is zero or not
        finite.
-     - Part 3: a unit test with a constant code record.
+     - Part 2a: ``tests/test_spectrum.py`` runs the spectrum code on a
+       constant code record and ``benches/fft.sp`` on a behavioural
+       flash stuck at code 8: both void ENOB, with no figure printed.
    * - R13
      - low
      - Eight bisection steps end at 0.68 mV on SKY130, so "1 mV beyond the
@@ -518,3 +529,107 @@ below give its findings, the change made, and the run that covers each.
      - Trunks of nets that do not run through stop 0.5 µm short of the
        edges.
      - ``tests/test_blocks.py`` (only through nets reach the edges).
+
+8 Flash benches and faults
+==========================
+
+The thresholds and fft benches, the linearity and spectrum code and the
+two one-comparator faults came with part 2a. The rows below give what
+their runs showed, with the failing case or the weakness, and the run
+that covers each. The one-comparator faults land past the 0.5 LSB inl
+limit by the amounts in the second table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - F1
+     - high
+     - The flash benches and the two faults on inl cost about ten times
+       their shares of plan Section 9 on the schematic, and more on an
+       extracted flash: a flash of the extracted comparator, bias and
+       clock took 44 minutes for the thresholds deck at tt.
+     - The thresholds and fft benches take a 2 ns largest step and the
+       thresholds bench KLU, which gave the same thresholds and codes as
+       finer steps; the bracket is tried only where an edge never moved.
+     - ``make bench-times`` in every CI run;
+       ``doc/flash_sky130.rst`` Section 7; the bench rows of
+       ``signoff/pending``.
+   * - F2
+     - medium
+     - At ff_cold the schematic flash takes about 12 Newton iterations
+       a time point against 4 at tt, whatever the solver, integration
+       method or tolerances tried; the thresholds run at ff_cold outlasted
+       the 30-minute time-out beside seven other runs.
+     - The thresholds and fft benches may run 60 minutes.
+     - Not explained yet; the runs tried are in
+       ``doc/flash_sky130.rst`` Section 7.1.
+   * - F3
+     - medium
+     - The fft record's phase of π/64 keeps every sample 5.8 mV or more
+       from a threshold, so threshold errors under 5.8 mV leave the
+       record and ENOB unchanged.
+     - None; the thresholds bench judges threshold errors to 1.37 mV.
+     - ``tests/test_spectrum.py`` (the deck's phase gives the ideal
+       4.062 bit).
+   * - F4
+     - medium
+     - In the extracted-cell flash at tt, comparators 2 to 15 decided
+       4.8 to 7.5 mV low, after a low decision in the cycle before;
+       comparator 1, from the operating point, 0.7 mV.
+     - None yet; the shift is under a tenth of an LSB, and the same
+       dependence on the previous decision fails the decision row.
+     - The thresholds bench on the extracted flash (part 3).
+   * - F5
+     - low
+     - The plan asks for the ±1 LSB bracket to be checked first, which
+       costs two transients a corner.
+     - The bracket is checked where it can fail: an edge that never
+       moved in seven halvings is tried once, and widened to full scale
+       if it fails. Both edges having moved bracket the threshold.
+     - ``tests/test_thresholds.py``: thresholds ±4 and -1.2 LSB off are
+       widened and found, and one 0.995 LSB off holds its edge.
+
+The one-comparator faults move comparator 5 up and comparator 11 down by
+an ideal 48.125 mV source (0.55 LSB) in series with its VINP input, in
+the flash schematic only. The table below gives the INL the thresholds
+bench found with each, by corner, from the faults check of the
+working-tree ``signoff run`` named in ``doc/flash_sky130.rst`` Section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - fault
+     - limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - ``one_comparator_high``
+     - 0.5 LSB
+     - 0.539
+     - 0.539
+     - 0.539
+     - not recorded
+     - not recorded
+   * - ``one_comparator_low``
+     - 0.5 LSB
+     - 0.570
+     - 0.570
+     - not recorded
+     - 0.570
+     - not recorded
+
+The INL is that of comparator 5 or 11, computed by
+``lisfa.checks.linearity`` from the thresholds the faulted runs printed
+(-215.332 mV and 212.598 mV at each corner that ran). Every other
+comparator kept its clean threshold within one bisection step. The
+corners marked not recorded had not finished when this table was
+written; the faults check of every ``signoff run`` judges all five.

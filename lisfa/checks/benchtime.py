@@ -11,7 +11,7 @@ RUNS = "build/signoff/lisfa_sky130/spec"
 
 # Core-minutes of each bench per kit in the CI budget; printed beside
 # the runs, never judged, because the machine's load sets the seconds
-SHARE = {"offset": 6.0, "decision": 2.5, "kickback": 2.5}
+SHARE = {"offset": 6.0, "decision": 2.5, "kickback": 2.5, "thresholds": 12.0, "fft": 7.0}
 
 
 class BenchTimeError(Exception):

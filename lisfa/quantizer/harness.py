@@ -50,3 +50,44 @@ def run(deck, cells, folder, corner=TT, models=True):
         raise HarnessError(str(error))
     figures = {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", output, re.M)}
     return figures, output
+
+
+# ── behavioural flash ─────────────────────────────────────────
+
+def behavioural_flash(thresholds, stuck=None, change=None, corner=TT, extra=""):
+    """lisfa_flash4 of fifteen ideal comparators, for bench tests run
+    without models: comparator k decides VINP - VINN above
+    thresholds[k - 1] (V) on the rising CLK edge and holds it on D_k
+    for the period. A comparator in stuck holds that output level (0
+    or 1) whatever the input. With change (s), every output takes its
+    decision that long after the edge instead of at once. IBIAS sinks
+    its current into 10 kOhm; extra lines go inside the subcircuit."""
+    stuck = stuck or {}
+    if len(thresholds) != 15:
+        raise HarnessError(f"{len(thresholds)} thresholds for a flash of 15 comparators")
+    ports = " ".join(["VINP", "VINN", "VREFP", "VREFN", "IBIAS", "CLK"] + [f"D{k}" for k in range(1, 16)]
+                     + ["VDD", "VSS"])
+    lines = [f".subckt lisfa_flash4 {ports}",
+             "bclockb clockb 0 v = v(vdd) - v(clk)",
+             "bhalf half 0 v = v(vdd) / 2",
+             "ribias IBIAS VSS 10k"]
+    if change is not None:
+        start = 0.5 / corner["fclk"] + change
+        lines.append(f"vupdate update 0 pulse(0 {corner['vdd']} {start:.9g} 10p 10p 0.4n {1 / corner['fclk']:.9g})")
+    for k, threshold in enumerate(thresholds, 1):
+        decision = f"{stuck[k]}" if k in stuck else f"(v(vinp) - v(vinn)) > {threshold:.9g} ? 1 : 0"
+        lines += [f"bdecide{k} decide{k} 0 v = {decision}",
+                  f"smaster{k} decide{k} master{k} clockb half switch",
+                  f"cmaster{k} master{k} 0 1p",
+                  f"bbuffer{k} buffered{k} 0 v = v(master{k})",
+                  f"sslave{k} buffered{k} slave{k} clk half switch",
+                  f"cslave{k} slave{k} 0 1p"]
+        if change is None:
+            lines.append(f"bout{k} D{k} 0 v = v(vdd) * v(slave{k})")
+        else:
+            lines += [f"bcopy{k} copy{k} 0 v = v(slave{k})",
+                      f"supdate{k} copy{k} held{k} update half switch",
+                      f"cheld{k} held{k} 0 1p",
+                      f"bout{k} D{k} 0 v = v(vdd) * v(held{k})"]
+    lines += [extra, ".model switch sw vt=0 vh=0 ron=1 roff=1e12", ".ends"]
+    return "\n".join(lines) + "\n"
