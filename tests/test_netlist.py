@@ -2,6 +2,7 @@
 # test_netlist.py   hdl21 and plain SPICE paths agree
 # ──────────────────────────────────────────────────────────────
 
+import re
 import sys
 
 import pytest
@@ -67,7 +68,7 @@ def test_micrometre_sizes(sky130):
     name = "lisfa_diffpair_nmos_small"
     circuit, _, _, kit = generate("sky130", name, TEST_CELLS[name])
     text = hdl.write(circuit, kit.DEVICE_MAP, kit)
-    assert "w='1'" in text and "l='0.5'" in text
+    assert " w=1 " in text and " l=0.5 " in text
     assert "1u" not in text
 
 
@@ -105,6 +106,22 @@ def test_quantizer_paths_agree(name):
     through_hdl21 = devices(hdl.write(circuit, units, kit))
     assert through_hdl21 == devices(spice.write(circuit, units, kit))
     assert all(sizes[3] == sizes[4] for _, _, sizes in through_hdl21[2].values() if sizes[3] is not None)
+
+
+
+def test_sizes_are_bare_numbers():
+    """W, L and the other numbers of every device are written bare, as
+    quoted sizes make ngspice keep every model bin; the drain and source
+    squares stay an expression."""
+    from lisfa.build import SCHEMATICS
+    from lisfa.kits import get_kit
+    from lisfa.quantizer import maps
+    kit = get_kit("sky130")
+    units, counts = maps.read("sky130")
+    text = hdl.write(SCHEMATICS["lisfa_comparator"]("lisfa_comparator", counts), units, kit)
+    assert re.search(r"\bw=[0-9.]+ l=[0-9.]+ ", text)
+    assert not re.search(r"='[-+]?[0-9.]+'", text)
+    assert "nrd='0.29 / w'" in text
 
 
 # ── hierarchy ─────────────────────────────────────────────────

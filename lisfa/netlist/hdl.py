@@ -3,6 +3,7 @@
 # ──────────────────────────────────────────────────────────────
 
 import io
+import re
 from decimal import Decimal
 
 import hdl21 as h
@@ -11,6 +12,9 @@ from lisfa.errors import GeneratorError
 from lisfa.netlist.circuit import hierarchy, resolve
 
 COMPILERS = {"sky130": "sky130_hdl21"}
+
+# A number in quotes, as the hdl21 netlister writes every parameter
+QUOTED_NUMBER = re.compile(r"='([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)'")
 
 
 def size(value):
@@ -75,4 +79,8 @@ def write(circuit, device_map, kit):
         multiply(modules[each.name], kit, {device.name: unit for device, unit in resolve(each, device_map, kit)})
     buffer = io.StringIO()
     h.netlist(top, buffer, fmt="spice")
-    return buffer.getvalue()
+
+    # ngspice keeps every model bin of a kit device whose W or L is
+    # quoted, which made the flash load in 53 s; with bare numbers it
+    # loads in 5 s. Expressions such as nrd keep their quotes.
+    return QUOTED_NUMBER.sub(r"=\1", buffer.getvalue())
