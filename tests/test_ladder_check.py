@@ -86,6 +86,27 @@ def test_printed_range(tmp_path, capsys, values):
     assert "extracted, none     465.0 to 480.0 ohm over 3 segments" in capsys.readouterr().out
 
 
+# Hand figure of the sky130 ladder segment, 2.85 um by 3.13 um:
+# 325 x 3.13 / 2.85 + 345.8 / 3.006 = 356.93 + 115.04 = 471.97 ohm.
+@pytest.mark.parametrize("values, status, line", [
+    # 511.2 / 471.97 - 1 = +8.31 %, the figure of doc/ladder.rst
+    ([472.0, 511.2, 490.0], 0, "worst difference     +8.3 %     segment 2, limit 10 %"),
+    # 433.0 / 471.97 - 1 = -8.26 %
+    ([433.0, 472.0, 490.0], 0, "worst difference     -8.3 %     segment 1, limit 10 %"),
+    # 525.0 / 471.97 - 1 = +11.24 %, past the limit: exit 1, not the 2
+    # of an input that could not be read
+    ([472.0, 490.0, 525.0], 1, "worst difference    +11.2 %     segment 3, limit 10 %"),
+])
+def test_printed_difference(tmp_path, capsys, values, status, line):
+    netlist = resistors(tmp_path / "ladder.spice", values)
+    argv = ["--netlist", str(netlist), "--segments", "3", "--folder", str(tmp_path / "run"), "--corner", "none"]
+    assert ladder.main(argv) == status
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[0].startswith("hand figure         472.0 ohm")
+    assert printed[2] == line
+    assert printed[3] == f"ladder check: {'PASS' if status == 0 else 'FAIL'}"
+
+
 def test_missing_netlist(tmp_path, capsys):
     assert ladder.main(["--netlist", str(tmp_path / "absent.spice"), "--folder", str(tmp_path)]) == 2
     assert "ERROR no extracted netlist" in capsys.readouterr().out

@@ -90,11 +90,13 @@ def test_another_lsb_scales_the_figures():
 # ── inputs that must fail ────────────────────────────────────
 
 @pytest.mark.parametrize("name, words", [
-    ("short",   "no threshold for comparator 9"),
-    ("garbled", "comparator 7 is not a number"),
-    ("twice",   "comparator 4 printed twice"),
-    ("nan",     "comparator 12 is nan"),
-    ("voided",  "no threshold for comparator 1"),
+    ("short",       "no threshold for comparator 9"),
+    ("garbled",     "comparator 7 is not a number"),
+    ("twice",       "comparator 4 printed twice"),
+    ("nan",         "comparator 12 is nan"),
+    ("voided",      "no threshold for comparator 1"),
+    ("no_fourteen", "no threshold for comparator 14$"),
+    ("no_fifteen",  "no threshold for comparator 15$"),
 ])
 def test_unreadable_lists_fail(name, words):
     with pytest.raises(LinearityError, match=words):

@@ -49,6 +49,11 @@ def fitted_sndr(codes):
     return 10 * np.log10((cosine ** 2 + sine ** 2) / 2 / np.mean((codes - fit) ** 2))
 
 
+def tone(amplitude, k):
+    """A sine of the amplitude in bin k, codes."""
+    return amplitude * np.sin(2 * np.pi * k * np.arange(POINTS) / POINTS)
+
+
 def enob(sndr):
     return (sndr - 1.76) / 6.02
 
@@ -103,6 +108,32 @@ def test_square_wave_by_hand(capsys):
     assert figures["enob_bit"] == pytest.approx((6.3319 - 1.76) / 6.02, abs=2e-4)
 
 
+def test_printed_range_and_largest_spur_by_hand(capsys):
+    # With n = 5 j mod 64 (13 x 5 = 65), bin k of the record is bin
+    # 5 k mod 64 of the square wave over j, whose odd bins m have
+    # |S(m)| = 8 / sin(pi m / 64). Its third harmonic lands where
+    # 5 k = -3 mod 64, bin 25, at 20 log10(sin(pi / 64) / sin(3 pi / 64))
+    # = -9.51 dBc; the fifth and seventh land in bins 1 and 27, smaller
+    # and on either side of it.
+    level = 20 * math.log10(math.sin(math.pi / 64) / math.sin(3 * math.pi / 64))
+    assert level == pytest.approx(-9.5145, abs=1e-4)
+    codes = spectrum.read((CASES / "square.txt").read_text())
+    assert spectrum.largest_spur(codes) == (25, pytest.approx(level, abs=1e-9))
+    power = spectrum.bins(codes)
+    assert power[1] < power[25] and power[27] < power[25]
+    status, _, output = check(capsys, str(CASES / "square.txt"))
+    assert status == 0
+    assert output.splitlines()[0] == "spectrum: 64 codes from 4 to 12, largest spur in bin 25 at -9.5 dBc"
+
+
+@pytest.mark.parametrize("spurs, worst", [({3: 0.4, 30: 0.2}, 3), ({3: 0.2, 30: 0.4}, 30)])
+def test_largest_spur_in_either_order(spurs, worst):
+    # a sine of 4 codes in bin 13 and spurs of 0.4 and 0.2 codes: the
+    # larger lies 20 log10(0.4 / 4) = -20 dBc under the signal
+    record = 8 + tone(4, BIN) + sum(tone(amplitude, k) for k, amplitude in spurs.items())
+    assert spectrum.largest_spur(record) == (worst, pytest.approx(-20.0, abs=1e-9))
+
+
 # ── records that give no figure ───────────────────────────────
 
 @pytest.mark.parametrize("case, reason", [
@@ -150,6 +181,32 @@ def test_zero_noise_voids():
     angle = 2 * np.pi * BIN * np.arange(POINTS) / POINTS
     with pytest.raises(spectrum.SpectrumError, match="no noise"):
         spectrum.figures(8 + 7 * np.sin(angle))
+
+
+@pytest.mark.parametrize("share, voided", [(0.9, True), (1.1, False)])
+def test_a_trace_of_signal_voids(share, voided):
+    # a sine of 4 codes in bin 5 holds 4^2 / 2 = 8 code^2; bin 13 holds
+    # share x 1e-12 of that, a^2 / 2 = share x 8e-12 code^2. Just past
+    # the limit, SNDR = 10 log10(1.1e-12) = -119.59 dB.
+    record = 8 + tone(4, 5) + tone(math.sqrt(2 * share * 8e-12), BIN)
+    if voided:
+        with pytest.raises(spectrum.SpectrumError, match="no power in signal bin 13"):
+            spectrum.figures(record)
+    else:
+        assert spectrum.figures(record)[0] == pytest.approx(-119.586, abs=0.01)
+
+
+@pytest.mark.parametrize("share, voided", [(0.9, True), (1.1, False)])
+def test_a_trace_of_noise_voids(share, voided):
+    # the same with the bins swapped: 8 code^2 of signal and share x
+    # 8e-12 code^2 in bin 5. Just past the limit, SNDR =
+    # 10 log10(1 / 1.1e-12) = +119.59 dB.
+    record = 8 + tone(4, BIN) + tone(math.sqrt(2 * share * 8e-12), 5)
+    if voided:
+        with pytest.raises(spectrum.SpectrumError, match="no noise or distortion power"):
+            spectrum.figures(record)
+    else:
+        assert spectrum.figures(record)[0] == pytest.approx(119.586, abs=0.01)
 
 
 def test_non_finite_record_voids():

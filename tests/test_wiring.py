@@ -26,6 +26,18 @@ def test_capacitor_inside_one_net_is_not_load():
     assert table["OUTP"][0] == pytest.approx(35e-15)
 
 
+def test_printed_loads_against_hand_sums(capsys):
+    # hand.spice: OUTP 20 + 10 fF to VSS and 5 fF to VDD = 35 fF, 6 + 4 fF
+    # to OUTN, effective 35 + 2 x 10 = 55 fF; OUTN 20 fF to VSS, 10 fF
+    # to OUTP, effective 20 + 2 x 10 = 40 fF; allowance the sizing's 100 fF
+    assert wiring.main([str(CASES / "hand.spice")]) == 0
+    assert capsys.readouterr().out.splitlines() == [
+        "OUTP     35.00 fF to other nets,  10.00 fF to its partner, effective   55.00 fF",
+        "OUTN     20.00 fF to other nets,  10.00 fF to its partner, effective   40.00 fF",
+        "wiring check: PASS, largest effective load 55.00 fF on OUTP (allowance 100.00 fF)",
+    ]
+
+
 # ── limit and worst output ────────────────────────────────────
 
 @pytest.mark.parametrize("allowance, held", [(55.01e-15, True), (54.99e-15, False)])
@@ -60,3 +72,10 @@ def test_net_without_capacitor(capsys):
 def test_failing_load_exits_one(capsys):
     assert wiring.main([str(CASES / "hand.spice"), "--allowance", "50e-15"]) == 1
     assert "wiring check: FAIL" in capsys.readouterr().out
+
+
+def test_allowance_printed_to_the_load_precision(capsys):
+    # 54.99 fF printed as whole fF would read 55, the load it fails
+    assert wiring.main([str(CASES / "hand.spice"), "--allowance", "54.99e-15"]) == 1
+    assert capsys.readouterr().out.splitlines()[-1] == \
+        "wiring check: FAIL, largest effective load 55.00 fF on OUTP (allowance 54.99 fF)"

@@ -71,7 +71,7 @@ def judge(table, allowance):
     effective = table[worst][2]
     held = effective <= allowance
     lines.append(f"wiring check: {'PASS' if held else 'FAIL'}, largest effective load {effective * 1e15:.2f} fF "
-                 f"on {worst} (allowance {allowance * 1e15:.0f} fF)")
+                 f"on {worst} (allowance {allowance * 1e15:.2f} fF)")
     return lines, held
 
 
