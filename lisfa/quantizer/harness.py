@@ -54,28 +54,62 @@ def run(deck, cells, folder, corner=TT, models=True):
 
 # ── behavioural flash ─────────────────────────────────────────
 
-def behavioural_flash(thresholds, stuck=None, change=None, corner=TT, extra=""):
-    """lisfa_flash4 of fifteen ideal comparators, for bench tests run
-    without models: comparator k decides VINP - VINN above
-    thresholds[k - 1] (V) on the rising CLK edge and holds it on D_k
-    for the period. A comparator in stuck holds that output level (0
-    or 1) whatever the input. With change (s), every output takes its
-    decision that long after the edge instead of at once. IBIAS sinks
-    its current into 10 kOhm; extra lines go inside the subcircuit."""
+# The ladder segment is high so that the power the fft bench measures
+# stays that of IBIAS.
+SEGMENT = 1e8      # behavioural ladder segment, ohm
+SHORT   = 1.0      # tap short, ohm
+
+
+def behavioural_flash(thresholds, stuck=None, change=None, corner=TT, extra="", gain=1.0, shorts=(),
+                      decisions=None):
+    """lisfa_flash4 of fifteen ideal comparators on a resistor ladder,
+    for bench tests run without models. Sixteen equal segments join
+    VREFN, TAP1 to TAP15 and VREFP; comparator k decides VINP - VINN
+    minus TAP k - TAP 16-k on the rising CLK edge and holds it on D_k
+    for the period. thresholds[k - 1] (V) is comparator k's threshold
+    on the ideal ladder, so its offset is that less (k - 8) LSB of the
+    corner's references.
+
+    gain below 1 shrinks the ladder's span by equal resistors at both
+    ends; each pair in shorts joins two taps by 1 ohm. A comparator in
+    stuck holds that output level (0 or 1) whatever the input; one in
+    decisions takes that expression (1 or 0) as its decision. With
+    change (s), every output takes its decision that long after the
+    edge instead of at once. IBIAS sinks its current into 10 kOhm;
+    extra lines go inside the subcircuit."""
     stuck = stuck or {}
+    decisions = decisions or {}
     if len(thresholds) != 15:
         raise HarnessError(f"{len(thresholds)} thresholds for a flash of 15 comparators")
+    if not 0 < gain <= 1:
+        raise HarnessError(f"ladder gain {gain} is not in (0, 1]")
     ports = " ".join(["VINP", "VINN", "VREFP", "VREFN", "IBIAS", "CLK"] + [f"D{k}" for k in range(1, 16)]
                      + ["VDD", "VSS"])
     lines = [f".subckt lisfa_flash4 {ports}",
              "bclockb clockb 0 v = v(vdd) - v(clk)",
              "bhalf half 0 v = v(vdd) / 2",
              "ribias IBIAS VSS 10k"]
+
+    # ladder
+    nodes = ["VREFN"] + [f"TAP{k}" for k in range(1, 16)] + ["VREFP"]
+    if gain < 1:
+        end = 16 * SEGMENT * (1 - gain) / gain / 2
+        nodes[0], nodes[-1] = "BOTTOM", "TOP"
+        lines += [f"rbottom VREFN BOTTOM {end:.9g}", f"rtop TOP VREFP {end:.9g}"]
+    lines += [f"rsegment{k} {nodes[k - 1]} {nodes[k]} {SEGMENT:.9g}" for k in range(1, 17)]
+    lines += [f"rshort{index} TAP{first} TAP{second} {SHORT}" for index, (first, second) in enumerate(shorts, 1)]
+
+    lsb = (corner["vrefp"] - corner["vrefn"]) / 8
     if change is not None:
         start = 0.5 / corner["fclk"] + change
         lines.append(f"vupdate update 0 pulse(0 {corner['vdd']} {start:.9g} 10p 10p 0.4n {1 / corner['fclk']:.9g})")
     for k, threshold in enumerate(thresholds, 1):
-        decision = f"{stuck[k]}" if k in stuck else f"(v(vinp) - v(vinn)) > {threshold:.9g} ? 1 : 0"
+        offset = threshold - (k - 8) * lsb
+        decision = f"(v(vinp) - v(vinn)) - (v(tap{k}) - v(tap{16 - k})) > {offset:.9g} ? 1 : 0"
+        if k in decisions:
+            decision = decisions[k]
+        if k in stuck:
+            decision = f"{stuck[k]}"
         lines += [f"bdecide{k} decide{k} 0 v = {decision}",
                   f"smaster{k} decide{k} master{k} clockb half switch",
                   f"cmaster{k} master{k} 0 1p",
