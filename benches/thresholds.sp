@@ -1,6 +1,6 @@
-LISFA flash thresholds by bisection of all fifteen comparators together
+LISFA flash thresholds by bisection from seeded brackets
 * ──────────────────────────────────────────────────────────────
-* thresholds.sp   bisection of every comparator threshold
+* thresholds.sp   seeded bisection of every comparator threshold
 * ──────────────────────────────────────────────────────────────
 
 .param period = {1 / fclk}
@@ -24,9 +24,10 @@ vrefn    refn    0   {vrefn}
 vclk     clk     0   pulse(0 {vdd} {first - 50p} 100p 100p {period / 2 - 100p} {period})
 
 * Inputs about the common mode, apart by v(diff). The control script
-* gives vdiff a staircase: cycle k holds comparator k's trial level
-* and steps to the next at the falling edge with a 5 ns ramp. The
-* operating point takes the dc value, which is set to the first level.
+* gives vdiff a staircase: cycle n holds the trial level of the n-th
+* comparator in the transient and steps to the next at the falling
+* edge with a 5 ns ramp. The operating point takes the dc value, which
+* is set to the first level.
 vcommon  common  0   {vcm}
 vdiff    diff    0   0
 einp     vinp    common  diff  0   0.5
@@ -67,38 +68,79 @@ let value = @vlsb[dc]
 set lsb = "$&value"
 let value = @vsupply[dc]
 set supply = "$&value"
-let value = 15.5 * $period
-set stop = "$&value"
 set ramp = 5e-9
 
-* Each tran opens a plot of its own, so the search is kept in a plot
-* made for it; its vectors are indexed by comparator, 1 to 15.
+* Each analysis opens a plot of its own, so the search is kept in a
+* plot made for it; its vectors are indexed by comparator, 1 to 15.
 setplot new
 set keep = $curplot
 let ideal      = (vector(16) - 8) * $lsb
-let low        = ideal - $lsb
-let high       = ideal + $lsb
+let seed       = ideal
+let low        = ideal
+let high       = ideal
 let low_moved  = vector(16) * 0
 let high_moved = vector(16) * 0
-let widened    = vector(16) * 0
+let reseeded   = vector(16) * 0
 let searching  = vector(16) * 0
 let above      = vector(16) * 0
 let trial      = ideal
+let rises      = vector(16) * 0
+let falls      = vector(16) * 0
+let turn       = vector(16) * 0
+let staircase  = vector(40) * 0
+let cycles     = 0
 set transients = 0
 set voided     = 0
 
-* Three rounds. Round 1 halves the one-LSB brackets seven times.
-* Round 2 tries once each edge that never moved: one that holds ends
-* the search, one that fails widens the bracket to full scale. Round 3
-* halves the widened brackets ten times.
-set round = 1
-while $round < 4
-  set halvings = 7
-  if $round = 2
-    set halvings = 1
+* ── seeds ─────────────────────────────────────────────────────
+* One operating point at comparator 1's ideal threshold. Comparator
+* k's seed is the difference of its own taps, TAP k minus TAP 16-k.
+* A tap missing from the netlist leaves its placeholder, which voids
+* the run.
+let value = ideal[1]
+alter vdiff dc = $&value
+op
+set run = $curplot
+let tap = vector(17) * 0
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let voltage = -1000
+  let voltage = v(xdut.tap$k)
+  if voltage eq -1000
+    echo "thresholds: no tap $k to read"
+    set voided = 1
   end
-  if $round = 3
-    set halvings = 10
+  let tap[$k] = voltage
+end
+let taps = vector(16) * 0
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let taps[$k] = tap[$k] - tap[16 - $k]
+end
+let {$keep}.seed = taps
+setplot $keep
+destroy $run
+
+* Trial levels reach the source as six significant digits, so every
+* level is rounded to 1 uV here and the brackets hold what was applied.
+let seed = floor(seed * 1e6 + 0.5) / 1e6
+let low  = floor((seed - $lsb / 16) * 1e6 + 0.5) / 1e6
+let high = floor((seed + $lsb / 16) * 1e6 + 0.5) / 1e6
+let trial = seed
+
+* ── search ────────────────────────────────────────────────────
+* Five rounds. Round 1 halves the seeded brackets three times. Round 2
+* tries once each edge that never moved; a comparator whose edge fails
+* is re-seeded in round 3 from one staircase in 1/2 LSB steps over full
+* scale, where it must turn from low to high exactly once. Round 4
+* halves the re-seeded brackets five times, and round 5 tries their
+* edges that never moved. A run that is voided stops searching.
+set round = 1
+while $round < 6
+  set halvings = 1
+  if $round = 1
+    set halvings = 3
+  end
+  if $round = 4
+    set halvings = 5
   end
 
   set step = 0
@@ -114,30 +156,65 @@ while $round < 4
       let searching = (low_moved eq 0) or (high_moved eq 0)
     end
     if $round = 3
-      let searching = widened
+      let searching = reseeded
+    end
+    if $round = 4
+      let searching = reseeded
+    end
+    if $round = 5
+      let searching = reseeded and ((low_moved eq 0) or (high_moved eq 0))
+    end
+    if $voided = 1
+      let searching = vector(16) * 0
     end
     let searching[0] = 0
+    let level = floor((low + high) / 2 * 1e6 + 0.5) / 1e6
     if $round = 2
       let level = (low_moved eq 0) * low + (low_moved ne 0) * high
-    else
-      let level = (low + high) / 2
+    end
+    if $round = 5
+      let level = (low_moved eq 0) * low + (low_moved ne 0) * high
     end
     let trial = searching * level + (1 - searching) * trial
 
+    * levels of the cycles, one a comparator or the full-scale staircase
+    let count    = 0
+    let position = vector(16) * 0
     if vecmax(searching) gt 0
-      * staircase: cycle k holds trial k, stepping at the falling edges
-      let value = trial[1]
+      if $round = 3
+        let count = 33
+        let staircase = (vector(40) / 2 - 8.5) * $lsb
+      else
+        foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+          if searching[$k] gt 0
+            let count = count + 1
+            let staircase[count] = trial[$k]
+            let position[$k] = count
+          end
+        end
+      end
+    end
+
+    if count gt 0
+      * staircase, stepping at the falling edges
+      let value = staircase[1]
       set pwl = "0 $&value"
-      foreach k 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-        let edge  = ($k - 1) * $period
-        let ended = edge + $ramp
-        let held  = trial[$k - 1]
-        let next  = trial[$k]
-        set pwl = "$pwl $&edge $&held $&ended $&next"
+      let n = 2
+      while n le count
+        let edge   = (n - 1) * $period
+        let ended  = edge + $ramp
+        let before = staircase[n - 1]
+        let after  = staircase[n]
+        set pwl = "$pwl $&edge $&before $&ended $&after"
+        let n = n + 1
       end
       alter vdiff pwl = [ $pwl ]
-      let value = trial[1]
+      let value = staircase[1]
       alter vdiff dc = $&value
+      let cycles = cycles + count + 0.5
+      let value = (count + 0.5) * $period
+      set stop = "$&value"
+      set count = "$&count"
       tran 2n $stop
       set run = $curplot
       let value = $transients + 1
@@ -149,39 +226,113 @@ while $round < 4
         set voided = 1
       end
 
-      * comparator k's held output, 1 ns before the next rising edge
+      * Comparator k's output is read 1 ns before the rising edge after
+      * its own cycle, or after every cycle of the full-scale staircase.
+      * An output missing from the netlist leaves the placeholder, which
+      * voids the run.
+      let rising  = vector(16) * 0
+      let falling = vector(16) * 0
+      let turned  = vector(16) * 0
       let decided = vector(16) * 0
-      foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-        let read = ($k + 0.5) * $period - 1e-9
-        meas tran held find v(d$k) at=$&read
-        let decided[$k] = held gt $supply / 2
+      let n = 0
+      while n lt $count
+        let n = n + 1
+        let read = (n + 0.5) * $period - 1e-9
+        let previous = decided
+        foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+          let cycle = {$keep}.position[$k]
+          if ($round = 3) or (cycle eq n)
+            if $voided = 0
+              let held = -1000
+              meas tran held find v(d$k) at=$&read
+              if held eq -1000
+                echo "thresholds: no output d$k to read"
+                set voided = 1
+              end
+              let decided[$k] = held gt $supply / 2
+            end
+          end
+        end
+
+        * the full-scale staircase counts every comparator's turns
+        if ($round = 3) and (n gt 1)
+          let change  = decided - previous
+          let rising  = rising + (change gt 0)
+          let falling = falling + (change lt 0)
+          let turned  = (change gt 0) * n + (change le 0) * turned
+        end
       end
       let {$keep}.above = decided
+      let {$keep}.rises = rising
+      let {$keep}.falls = falling
+      let {$keep}.turn  = turned
       setplot $keep
       destroy $run
 
-      if $round = 2
-        let holds   = searching * (((low_moved eq 0) and (above eq 0)) or ((low_moved ne 0) and (above ne 0)))
-        let fails   = searching - holds
-        let low_moved  = low_moved or holds
-        let high_moved = high_moved or holds
-        foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-          if fails[$k] gt 0
-            echo "thresholds: comparator $k lies outside its one-LSB bracket; widened to full scale"
+      if $voided = 0
+        * bisection
+        if ($round = 1) or ($round = 4)
+          let higher     = searching * above
+          let lower      = searching * (1 - above)
+          let high       = higher * trial + (1 - higher) * high
+          let low        = lower * trial + (1 - lower) * low
+          let high_moved = high_moved or higher
+          let low_moved  = low_moved or lower
+        end
+
+        * edge trials
+        if ($round = 2) or ($round = 5)
+          let holds      = searching * (((low_moved eq 0) and (above eq 0)) or ((low_moved ne 0) and (above ne 0)))
+          let fails      = searching - holds
+          let low_moved  = low_moved or holds
+          let high_moved = high_moved or holds
+          foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+            if fails[$k] gt 0
+              let lower  = low[$k] * 1000
+              let higher = high[$k] * 1000
+              if $round = 2
+                echo "thresholds: comparator $k lies outside its seeded bracket, $&lower to $&higher mV; re-seeded"
+              else
+                let value = trial[$k] * 1000
+                echo "thresholds: comparator $k decides at $&value mV against its staircase; no threshold"
+                set voided = 1
+              end
+            end
+          end
+          if $round = 2
+            let reseeded = fails
           end
         end
-        let low        = fails * (-8 * $lsb) + (1 - fails) * low
-        let high       = fails * ( 8 * $lsb) + (1 - fails) * high
-        let low_moved  = (1 - fails) * low_moved
-        let high_moved = (1 - fails) * high_moved
-        let widened    = widened or fails
-      else
-        let rises      = searching * above
-        let falls      = searching * (1 - above)
-        let high       = rises * trial + (1 - rises) * high
-        let low        = falls * trial + (1 - falls) * low
-        let high_moved = high_moved or rises
-        let low_moved  = low_moved or falls
+
+        * A re-seeded comparator that never turns, or turns back, within
+        * full scale has no threshold the bench can trust.
+        if $round = 3
+          let single = searching * (rises eq 1) * (falls eq 0)
+          foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+            if searching[$k] gt 0
+              if single[$k] gt 0
+                let lower  = ((turn[$k] - 1) / 2 - 8.5) * $lsb * 1000
+                let higher = (turn[$k] / 2 - 8.5) * $lsb * 1000
+                echo "thresholds: comparator $k turns between $&lower and $&higher mV"
+              else
+                let value = rises[$k] + falls[$k]
+                if value eq 0
+                  echo "thresholds: comparator $k does not turn inside full scale; no threshold"
+                else
+                  let up   = rises[$k]
+                  let down = falls[$k]
+                  echo "thresholds: comparator $k rises $&up and falls $&down times in the staircase; no threshold"
+                end
+                set voided = 1
+              end
+            end
+          end
+          let edge       = floor(((turn - 1) / 2 - 8.5) * $lsb * 1e6 + 0.5) / 1e6
+          let low        = single * edge + (1 - single) * low
+          let high       = single * floor((edge + $lsb / 2) * 1e6 + 0.5) / 1e6 + (1 - single) * high
+          let low_moved  = (1 - searching) * low_moved
+          let high_moved = (1 - searching) * high_moved
+        end
       end
     end
   end
@@ -190,18 +341,21 @@ while $round < 4
 end
 
 * ── thresholds ────────────────────────────────────────────────
-* A widened bracket with an edge that never moved holds a threshold
-* at or beyond full scale; it is left unprinted, which voids the
+* A comparator without a threshold prints none, which voids the
 * linearity figures.
-let found     = (widened eq 0) or (low_moved and high_moved)
 let threshold = (low + high) / 2 * 1000
+echo "thresholds: $&cycles cycles in $transients transients"
+set list = ""
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  if found[$k] eq 0
-    echo "thresholds: comparator $k lies at or beyond full scale"
-    set voided = 1
+  if reseeded[$k] gt 0
+    set list = "$list $k"
   end
 end
-echo "thresholds: $transients transients of 15 cycles"
+if vecmax(reseeded) gt 0
+  echo "thresholds: re-seeded comparators$list"
+else
+  echo "thresholds: no comparator re-seeded"
+end
 if $voided = 0
   foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let value = threshold[$k]
