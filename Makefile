@@ -15,7 +15,7 @@ SIZING_MISSES := --listed-miss "full scale"
 LOADED_MISSES :=
 
 .PHONY: all venv build test pytest signoff sizing sizing-write loaded offset-mc check-rings check-ladder \
-        check-wiring bench-times tables bench-generate clean
+        check-wiring bench-times fault-row tables bench-generate clean
 
 # ── build ─────────────────────────────────────────────────────
 
@@ -74,6 +74,19 @@ check-wiring: signoff
 
 bench-times: signoff
 	$(PY) -m lisfa.checks.benchtime
+
+# ── faults at a named corner ──────────────────────────────────
+# The command of a [[fault]]: one bench at one corner, its rows judged
+# by signoff sim, which exits 1 on a missed row, and its runs, cycles
+# and core-minutes printed for make bench-times.
+CONFIG  ?= signoff/lisfa_sky130.toml
+FLAGS   ?=
+
+fault-row:
+	@status=0; \
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(FLAGS) || status=$$?; \
+	$(PY) -m lisfa.checks.benchtime --summary build/signoff/$(basename $(notdir $(CONFIG))).sim.$(BENCH)/spec || status=1; \
+	exit $$status
 
 # ── benchmarks ────────────────────────────────────────────────
 

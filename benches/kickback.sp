@@ -81,6 +81,7 @@ cd15     d15     0   20f
 .control
 set num_threads=1
 run
+echo "kickback: 16 cycles"
 
 * The settled value of each tap is the transient's first point, the
 * operating point with the clock low and the first input. The taps

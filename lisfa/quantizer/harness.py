@@ -13,6 +13,12 @@ TT = {"process": "tt", "temp": 27, "vdd": 1.80, "lsb": 0.0875, "vcm": 1.10, "vre
       "fclk": 25e6}
 
 
+# ngspice set as sign-off sets it. Without HSPICE compatibility the
+# flash schematic loads in 61 s against 5 s, and a kit device of L = 1 um
+# takes the 0.5 to 1 um model bin where sign-off takes the 1 to 2 um one.
+INIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa")
+
+
 class HarnessError(Exception):
     """A deck could not be run or printed nothing to read."""
 
@@ -45,7 +51,7 @@ def with_wiring(text, capacitance, cell="lisfa_comparator"):
 def run(deck, cells, folder, corner=TT, models=True):
     """Figures printed as 'name = number', and what ngspice printed."""
     try:
-        output = ngspice.run(folder, "run", assemble(deck, cells, corner, models))
+        output = ngspice.run(folder, "run", assemble(deck, cells, corner, models), INIT)
     except ngspice.NgspiceError as error:
         raise HarnessError(str(error))
     figures = {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", output, re.M)}
