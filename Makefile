@@ -9,13 +9,18 @@ PY       := $(VENV)/bin/python
 SAMPLES  ?= 200
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/lisfa_*.toml))
 
+# Option lines of the second flash-estimate run, and its ngspice runs at once
+ESTIMATE_OPTIONS ?= bypass=1
+ESTIMATE_JOBS    ?= 1
+EXTRACTED        := $(foreach cell,comparator bias clock ladder,build/signoff/lisfa_sky130/netlists/lisfa_$(cell).spice)
+
 # Own checks that fail now, each named in a row of signoff/pending, as
 # --listed-miss CHECK
 SIZING_MISSES := --listed-miss "full scale"
 LOADED_MISSES :=
 
 .PHONY: all venv build test pytest signoff sizing sizing-write loaded offset-mc check-rings check-ladder \
-        check-wiring bench-times tables bench-generate clean
+        check-wiring bench-times flash-estimate tables bench-generate clean
 
 # ── build ─────────────────────────────────────────────────────
 
@@ -74,6 +79,15 @@ check-wiring: signoff
 
 bench-times: signoff
 	$(PY) -m lisfa.checks.benchtime
+
+# Extraction only where its netlists are missing, since a signoff run
+# empties the folder of the last one
+flash-estimate: build
+	@for netlist in $(EXTRACTED); do \
+	    test -f $$netlist || { PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/lisfa_sky130.toml --only pex \
+	        || exit 1; break; }; \
+	done
+	$(PY) -m lisfa.checks.estimate --jobs $(ESTIMATE_JOBS) $(foreach option,$(ESTIMATE_OPTIONS),--option $(option))
 
 # ── benchmarks ────────────────────────────────────────────────
 
