@@ -9,8 +9,10 @@ PY       := $(VENV)/bin/python
 SAMPLES  ?= 200
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/lisfa_*.toml))
 
-# Option lines of the second flash-estimate run, and its ngspice runs at once
+# Option lines and one .spiceinit line of the second flash-estimate run,
+# and its ngspice runs at once
 ESTIMATE_OPTIONS ?= bypass=1
+ESTIMATE_INIT    ?=
 ESTIMATE_JOBS    ?= 1
 EXTRACTED        := $(foreach cell,comparator bias clock ladder,build/signoff/lisfa_sky130/netlists/lisfa_$(cell).spice)
 
@@ -87,7 +89,8 @@ flash-estimate: build
 	    test -f $$netlist || { PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/lisfa_sky130.toml --only pex \
 	        || exit 1; break; }; \
 	done
-	$(PY) -m lisfa.checks.estimate --jobs $(ESTIMATE_JOBS) $(foreach option,$(ESTIMATE_OPTIONS),--option $(option))
+	$(PY) -m lisfa.checks.estimate --jobs $(ESTIMATE_JOBS) $(foreach option,$(ESTIMATE_OPTIONS),--option $(option)) \
+	    $(if $(ESTIMATE_INIT),--init "$(ESTIMATE_INIT)")
 
 # ── benchmarks ────────────────────────────────────────────────
 

@@ -72,7 +72,7 @@ Five benches run in `signoff run`. `benches/offset.sp` bisects the threshold at 
 | `make check-wiring` | sums the extracted capacitance of each preamplifier output, its partner counted twice, against the sizing's 100 fF (part of `make test`) |
 | `make bench-generate` | times the generation of every cell, netlist and GDS, into `build/bench` |
 | `make bench-times` | prints the time of each bench run of the last `signoff run`, by corner |
-| `make flash-estimate` | joins the extracted comparator, bias, clock and ladder by the schematic top level of `lisfa_flash4` (extracting them first where their netlists are missing), runs three clock periods of the thresholds, fft and kickback stimuli at tt and ff_cold with the decks' options and again with `ESTIMATE_OPTIONS` added (default `bypass=1`), and prints load, seconds, time points and Newton iterations a cycle with the core-minutes they project for five corners |
+| `make flash-estimate` | joins the extracted comparator, bias, clock and ladder by the schematic top level of `lisfa_flash4` (extracting them first where their netlists are missing), runs three clock periods of the thresholds, fft and kickback stimuli at tt and ff_cold with the decks' options and again with `ESTIMATE_OPTIONS` added (default `bypass=1`) and `ESTIMATE_INIT` as its `.spiceinit` line, and prints load, seconds, time points and Newton iterations a cycle with the core-minutes they project for five corners |
 | `make clean` | removes `build/` |
 
 The ring check (`python -m lisfa.checks.rings build/gds`) traces the tap diffusion, licon, li1, mcon and metal 1 of every ring separately and compares the number of closed rings in each cell with the number the generator wrote beside the GDS (`CELL.rings.json`). It exits 0 when every ring is closed, 1 when one is open or missing, and 2 when its input can't be read.
