@@ -9,13 +9,20 @@ PY       := $(VENV)/bin/python
 SAMPLES  ?= 200
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/lisfa_*.toml))
 
+# Option lines and one .spiceinit line of the second flash-estimate run,
+# and its ngspice runs at once
+ESTIMATE_OPTIONS ?= bypass=1
+ESTIMATE_INIT    ?=
+ESTIMATE_JOBS    ?= 1
+EXTRACTED        := $(foreach cell,comparator bias clock ladder,build/signoff/lisfa_sky130/netlists/lisfa_$(cell).spice)
+
 # Own checks that fail now, each named in a row of signoff/pending, as
 # --listed-miss CHECK
 SIZING_MISSES := --listed-miss "full scale"
 LOADED_MISSES :=
 
 .PHONY: all venv build test pytest signoff sizing sizing-write loaded offset-mc check-rings check-ladder \
-        check-wiring bench-times fault-row tables bench-generate clean
+        check-wiring bench-times fault-row flash-estimate tables bench-generate clean
 
 # ── build ─────────────────────────────────────────────────────
 
@@ -75,6 +82,7 @@ check-wiring: signoff
 bench-times: signoff
 	$(PY) -m lisfa.checks.benchtime
 
+<<<<<<< HEAD
 # ── faults at a named corner ──────────────────────────────────
 # The command of a [[fault]]: one bench at one corner, its rows judged
 # by signoff sim, which exits 1 on a missed row, and its runs, cycles
@@ -87,6 +95,17 @@ fault-row:
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(FLAGS) || status=$$?; \
 	$(PY) -m lisfa.checks.benchtime --summary build/signoff/$(basename $(notdir $(CONFIG))).sim.$(BENCH)/spec || status=1; \
 	exit $$status
+=======
+# Extraction only where its netlists are missing, since a signoff run
+# empties the folder of the last one
+flash-estimate: build
+	@for netlist in $(EXTRACTED); do \
+	    test -f $$netlist || { PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/lisfa_sky130.toml --only pex \
+	        || exit 1; break; }; \
+	done
+	$(PY) -m lisfa.checks.estimate --jobs $(ESTIMATE_JOBS) $(foreach option,$(ESTIMATE_OPTIONS),--option $(option)) \
+	    $(if $(ESTIMATE_INIT),--init "$(ESTIMATE_INIT)")
+>>>>>>> h-estimate
 
 # ── benchmarks ────────────────────────────────────────────────
 
