@@ -82,7 +82,6 @@ check-wiring: signoff
 bench-times: signoff
 	$(PY) -m lisfa.checks.benchtime
 
-<<<<<<< HEAD
 # ── faults at a named corner ──────────────────────────────────
 # The command of a [[fault]]: one bench at one corner, its rows judged
 # by signoff sim, which exits 1 on a missed row, and its runs, cycles
@@ -95,7 +94,8 @@ fault-row:
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(FLAGS) || status=$$?; \
 	$(PY) -m lisfa.checks.benchtime --summary build/signoff/$(basename $(notdir $(CONFIG))).sim.$(BENCH)/spec || status=1; \
 	exit $$status
-=======
+
+# ── flash estimate ────────────────────────────────────────────
 # Extraction only where its netlists are missing, since a signoff run
 # empties the folder of the last one
 flash-estimate: build
@@ -105,7 +105,6 @@ flash-estimate: build
 	done
 	$(PY) -m lisfa.checks.estimate --jobs $(ESTIMATE_JOBS) $(foreach option,$(ESTIMATE_OPTIONS),--option $(option)) \
 	    $(if $(ESTIMATE_INIT),--init "$(ESTIMATE_INIT)")
->>>>>>> h-estimate
 
 # ── benchmarks ────────────────────────────────────────────────
 
