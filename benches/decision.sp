@@ -49,14 +49,19 @@ let value = v(lsb)
 set lsb = "$&value"
 let value = v(vdd)
 set supply = "$&value"
+let value = 0.8 * v(vdd)
+set saturated = "$&value"
 let value = v(top)
 set top = "$&value"
 let value = v(bottom)
 set bottom = "$&value"
 let value = v(period)
 set period = "$&value"
-set worst = 0
-set voided = 0
+set worst      = 0
+set voided     = 0
+set transients = 0
+set mid_found  = 0
+set slope      = 0
 
 * references at mid scale, then at the +7 LSB pair
 foreach case 0 1
@@ -71,74 +76,219 @@ foreach case 0 1
     alter vrefn dc = $bottom
   end
 
-  * threshold with a neutral history, one LSB either side, to 43 uV
-  let value = $ideal - $lsb
-  set low_end = "$&value"
-  let value = $ideal + $lsb
-  set high_end = "$&value"
-  foreach step 1 2 3 4 5 6 7 8 9 10 11 12
-    let middle = ($low_end + $high_end) / 2
-    set middle = "$&middle"
-    alter vdiff dc = $&middle
-    tran 50p 3.5n 0 15p
-    let decided = v(xdut.xp)[length(v(xdut.xp)) - 1] - v(xdut.xn)[length(v(xdut.xn)) - 1]
-    if decided > 0
-      set high_end = $middle
+  * first trial at the ideal, or at the mid-scale threshold for the top
+  * pair, which then also takes the slope of the mid-scale search
+  set centre = $ideal
+  set reach  = 0.003125
+  if $case = 1
+    if $mid_found = 1
+      let value = $ideal + $mid_shift
+      set centre = "$&value"
+      set reach  = 0.000375
     else
-      set low_end = $middle
+      set slope = 0
     end
-    destroy all
   end
-  let value = ($low_end + $high_end) / 2
-  set threshold = "$&value"
 
-  * 1 mV beyond the threshold, after an opposite full-scale decision;
-  * the input moves at the falling edge with a 5 ns ramp
-  foreach sign 1 -1
-    let finish = $threshold + $sign * 0.001
-    let away   = -$sign * 0.7 - finish
-    let fall   = $period / 2 + 1n
-    let ramp   = fall + 5n
-    alter vdiff dc = $&finish
-    alter @vstep[pwl] = [ 0 $&away $&fall $&away $&ramp 0 ]
-    let stop = 0.95n + 2 * $period - 0.5n
-    set stop = "$&stop"
-    tran 50p $stop 0 10p
+  set trial        = $centre
+  set low_known    = 0
+  set high_known   = 0
+  set low_end      = 0
+  set high_end     = 0
+  set low_spread   = 0
+  set high_spread  = 0
+  set width_before = 1
+  set width_last   = 1
+  set trials       = 0
+  set found        = 0
+  set beyond       = 0
 
-    * the last crossing of OUT after the second rising edge counts,
-    * and only if OUT and OUTB settle correct and complementary
-    let edge = 0.95n + $period + 50p
-    set edge = "$&edge"
-    meas tran crossing when v(out)=$supply/2 cross=last
-    let high = v(out)[length(v(out)) - 1] / $supply
-    let low  = v(outb)[length(v(outb)) - 1] / $supply
-    if $sign = -1
-      let high = v(outb)[length(v(outb)) - 1] / $supply
-      let low  = v(out)[length(v(out)) - 1] / $supply
+  * Threshold with a neutral history, to under 50 uV: each trial is a
+  * transient from a fresh operating point at the input under test,
+  * and the StrongARM's XP - XN at 3.5 ns, 2.5 ns after the rising CLK
+  * edge, is the spread, whose sign is the decision.
+  while $found = 0
+    alter vdiff dc = $trial
+    tran 50p 3.5n 0 50p
+    let value = v(xdut.xp)[length(time) - 1] - v(xdut.xn)[length(time) - 1]
+    set spread = "$&value"
+    destroy all
+    let value = $transients + 1
+    set transients = "$&value"
+    let value = $trials + 1
+    set trials = "$&value"
+
+    let value = $spread
+    if value > 0
+      set high_end    = $trial
+      set high_spread = $spread
+      set high_known  = 1
+      set moved       = 1
+    else
+      set low_end     = $trial
+      set low_spread  = $spread
+      set low_known   = 1
+      set moved       = 0
     end
-    let correct = 0
-    if high > 0.9
-      if low < 0.1
-        if crossing > $edge
-          let correct = 1
+    set bracketed = 0
+    if $low_known = 1
+      if $high_known = 1
+        set bracketed = 1
+      end
+    end
+    if $trials >= 40
+      set found     = 1
+      set beyond    = 1
+      set bracketed = 2
+    end
+
+    * Bracket: done under 50 uV. Otherwise the next trial lies 10 uV
+    * past the zero of the straight line through both edges' spreads,
+    * on the side of the edge that did not just move. An edge spread
+    * beyond 80% of the supply, or a bracket not halved in two trials,
+    * is bisected instead.
+    if $bracketed = 1
+      let width = $high_end - $low_end
+      if width < 50u
+        set found = 1
+      else
+        let linear = 0
+        if abs($low_spread) < $saturated
+          if abs($high_spread) < $saturated
+            let linear = 1
+            let value = ($high_spread - $low_spread) / width
+            set slope = "$&value"
+          end
+        end
+        if width > $width_before / 2
+          let linear = 0
+        end
+        let next = ($low_end + $high_end) / 2
+        if linear = 1
+          let next = $low_end + width * $low_spread / ($low_spread - $high_spread)
+          if $moved = 0
+            let next = next + 10u
+          else
+            let next = next - 10u
+          end
+          if next < $low_end + width / 64
+            let next = $low_end + width / 64
+          end
+          if next > $high_end - width / 64
+            let next = $high_end - width / 64
+          end
+        end
+        set trial        = "$&next"
+        set width_before = $width_last
+        set width_last   = "$&width"
+      end
+    end
+
+    * One side only: the next trial lies 10 uV past the zero estimated
+    * from the slope once, else one reach further out, the reach
+    * doubling each time, and never beyond one LSB from the ideal
+    if $bracketed = 0
+      let side = 1
+      if $high_known = 1
+        let side = -1
+      end
+      let estimated = 0
+      let value = $slope
+      if value > 0
+        if abs($spread) < $saturated
+          let next      = $trial - $spread / $slope + side * 10u
+          let estimated = 1
         end
       end
-    end
-    if correct = 1
-      let delay = (crossing - $edge) * 1e9
-      echo "decision: case $case sign $sign delay $&delay ns"
-      if delay > $worst
-        set worst = "$&delay"
+      set slope = 0
+      if estimated = 0
+        let next  = $trial + side * $reach
+        let value = 2 * $reach
+        set reach = "$&value"
       end
-    else
-      echo "decision: case $case sign $sign wrong or missing"
-      set voided = 1
+      if side * (next - $trial) < 10u
+        let next = $trial + side * 10u
+      end
+      if side * (next - $ideal) > $lsb
+        let next = $ideal + side * $lsb
+      end
+      let value = side * ($trial - $ideal)
+      if value >= $lsb * 0.999999
+        set found  = 1
+        set beyond = 1
+      end
+      set trial = "$&next"
     end
-    destroy all
-    alter @vstep[pwl] = [ 0 0 1 0 ]
+  end
+
+  * a threshold not found voids the run
+  set mid_found = 0
+  if $beyond = 1
+    echo "decision: case $case threshold not found within one LSB in $trials transients"
+    set voided = 1
+  else
+    set mid_found = 1
+    let value = ($low_end + $high_end) / 2
+    set threshold = "$&value"
+    let value = $threshold - $ideal
+    set mid_shift = "$&value"
+  end
+
+  * 1 mV beyond the threshold, after an opposite full-scale decision;
+  * the input moves at the falling edge with a 5 ns ramp. A maximum
+  * step of 25 ps gave the delays of 10 ps within 1.4% on the schematic
+  * at tt and ff_cold, and within 0.1% and with the same wrong
+  * decisions on the extracted comparator at tt, at 40% of the cost.
+  if $beyond = 0
+    foreach sign 1 -1
+      let finish = $threshold + $sign * 0.001
+      let away   = -$sign * 0.7 - finish
+      let fall   = $period / 2 + 1n
+      let ramp   = fall + 5n
+      alter vdiff dc = $&finish
+      alter @vstep[pwl] = [ 0 $&away $&fall $&away $&ramp 0 ]
+      let stop = 0.95n + 2 * $period - 0.5n
+      set stop = "$&stop"
+      tran 50p $stop 0 25p
+      let value = $transients + 1
+      set transients = "$&value"
+
+      * the last crossing of OUT after the second rising edge counts,
+      * and only if OUT and OUTB settle correct and complementary
+      let edge = 0.95n + $period + 50p
+      set edge = "$&edge"
+      meas tran crossing when v(out)=$supply/2 cross=last
+      let high = v(out)[length(v(out)) - 1] / $supply
+      let low  = v(outb)[length(v(outb)) - 1] / $supply
+      if $sign = -1
+        let high = v(outb)[length(v(outb)) - 1] / $supply
+        let low  = v(out)[length(v(out)) - 1] / $supply
+      end
+      let correct = 0
+      if high > 0.9
+        if low < 0.1
+          if crossing > $edge
+            let correct = 1
+          end
+        end
+      end
+      if correct = 1
+        let delay = (crossing - $edge) * 1e9
+        echo "decision: case $case sign $sign delay $&delay ns"
+        if delay > $worst
+          set worst = "$&delay"
+        end
+      else
+        echo "decision: case $case sign $sign wrong or missing"
+        set voided = 1
+      end
+      destroy all
+      alter @vstep[pwl] = [ 0 0 1 0 ]
+    end
   end
 end
 
+echo "decision: $transients transients"
 if $voided = 0
   echo "decision_ns = $worst"
 end

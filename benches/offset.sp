@@ -1,6 +1,6 @@
 LISFA comparator offset at mid-scale and +7 LSB references
 * ──────────────────────────────────────────────────────────────
-* offset.sp   threshold bisection of one mismatch sample
+* offset.sp   threshold search of one mismatch sample
 * ──────────────────────────────────────────────────────────────
 
 .param tap_top    = {vrefn + 15 * (vrefp - vrefn) / 16}
@@ -50,10 +50,11 @@ let value = @vtop[dc]
 set top = "$&value"
 let value = @vbottom[dc]
 set bottom = "$&value"
-let value = @vdd[dc]
-set supply = "$&value"
-set decisions = 0
-set late = 0
+let value = @vdd[dc] * 0.8
+set saturated = "$&value"
+set transients = 0
+set mid_found  = 0
+set slope      = 0
 
 * case 0 at mid scale, case 1 at the +7 LSB pair
 foreach case 0 1
@@ -68,103 +69,178 @@ foreach case 0 1
     alter vrefn dc = $bottom
   end
 
-  * Brackets in turn, each halved to under 0.1 mV: 0.75 mV about the
-  * mid-scale threshold (top pair only), 25 mV about the ideal, then
-  * one LSB about it. A bracket with an edge that never moved is
-  * passed over for the next.
-  set found = 0
-  foreach pass 1 2 3
-    set searching = 0
-    if $found = 0
-      set searching = 1
-      set centre    = $ideal
-      set half      = $lsb
-      set halvings  = 11
-      if $pass = 2
-        set half     = 0.025
-        set halvings = 9
-      end
-      if $pass = 1
-        set searching = 0
-        if $case = 1
-          set searching = $mid_found
-          let value = $ideal + $mid_shift
-          set centre    = "$&value"
-          set half      = 0.00075
-          set halvings  = 4
-        end
-      end
-    end
-    if $searching = 1
-      let value = $centre - $half
-      set low_end = "$&value"
-      let value = $centre + $half
-      set high_end = "$&value"
-      set low_moved  = 0
-      set high_moved = 0
-
-      * The StrongARM's own outputs are read, since XN falls first when
-      * the input is above the threshold, before the output latch has
-      * switched. A decision not yet half a supply apart at 1.4 ns is
-      * run again to 2.3 ns.
-      set step = 0
-      while $step < $halvings
-        let value = $step + 1
-        set step = "$&value"
-        let middle = ($low_end + $high_end) / 2
-        set middle = "$&middle"
-        alter vdiff dc = $&middle
-        tran 50p 1.4n 0 25p
-        let decided = v(xdut.xp)[length(v(xdut.xp)) - 1] - v(xdut.xn)[length(v(xdut.xn)) - 1]
-        if abs(decided) < $supply / 2
-          destroy all
-          tran 50p 2.3n 0 25p
-          let decided = v(xdut.xp)[length(v(xdut.xp)) - 1] - v(xdut.xn)[length(v(xdut.xn)) - 1]
-          let value = $late + 1
-          set late = "$&value"
-        end
-        let value = $decisions + 1
-        set decisions = "$&value"
-        if decided > 0
-          set high_end   = $middle
-          set high_moved = 1
-        else
-          set low_end   = $middle
-          set low_moved = 1
-        end
-        destroy all
-      end
-
-      if $low_moved = 1
-        if $high_moved = 1
-          set found = 1
-        end
-      end
+  * first trial at the ideal, or at the mid-scale threshold for the top
+  * pair, which then also takes the slope of the mid-scale search
+  set centre = $ideal
+  set reach  = 0.003125
+  if $case = 1
+    if $mid_found = 1
+      let value = $ideal + $mid_shift
+      set centre = "$&value"
+      set reach  = 0.000375
+    else
+      set slope = 0
     end
   end
 
-  * a threshold at the edge of every bracket was clamped; leave it
-  * unprinted
-  let threshold = ($low_end + $high_end) / 2
-  let offset    = (threshold - $ideal) * 1000
-  if $case = 0
-    set mid_found = $found
-    let value = threshold - $ideal
-    set mid_shift = "$&value"
+  set trial        = $centre
+  set low_known    = 0
+  set high_known   = 0
+  set low_end      = 0
+  set high_end     = 0
+  set low_spread   = 0
+  set high_spread  = 0
+  set width_before = 1
+  set width_last   = 1
+  set trials       = 0
+  set found        = 0
+  set beyond       = 0
+  set stalled      = 0
+
+  * Each trial is a transient from a fresh operating point at the input
+  * under test, as neutral a history as there is. The StrongARM's XP -
+  * XN at 2.3 ns, 2.2 ns after the rising CLK edge, is the spread, and
+  * its sign the decision; XN falls first when the input is above the
+  * threshold, before the output latch has switched.
+  while $found = 0
+    alter vdiff dc = $trial
+    tran 50p 2.3n 0 50p
+    let value = v(xdut.xp)[length(time) - 1] - v(xdut.xn)[length(time) - 1]
+    set spread = "$&value"
+    destroy all
+    let value = $transients + 1
+    set transients = "$&value"
+    let value = $trials + 1
+    set trials = "$&value"
+
+    let value = $spread
+    if value > 0
+      set high_end    = $trial
+      set high_spread = $spread
+      set high_known  = 1
+      set moved       = 1
+    else
+      set low_end     = $trial
+      set low_spread  = $spread
+      set low_known   = 1
+      set moved       = 0
+    end
+    set bracketed = 0
+    if $low_known = 1
+      if $high_known = 1
+        set bracketed = 1
+      end
+    end
+    if $trials >= 40
+      set found     = 1
+      set stalled   = 1
+      set bracketed = 2
+    end
+
+    * Bracket: done under 0.1 mV. Otherwise the next trial lies 20 uV
+    * past the zero of the straight line through both edges' spreads,
+    * on the side of the edge that did not just move, so that a good
+    * estimate closes the bracket in two trials. An edge spread beyond
+    * 80% of the supply, or a bracket not halved in two trials, is
+    * bisected instead.
+    if $bracketed = 1
+      let width = $high_end - $low_end
+      if width < 1e-4
+        set found = 1
+      else
+        let linear = 0
+        if abs($low_spread) < $saturated
+          if abs($high_spread) < $saturated
+            let linear = 1
+            let value = ($high_spread - $low_spread) / width
+            set slope = "$&value"
+          end
+        end
+        if width > $width_before / 2
+          let linear = 0
+        end
+        let next = ($low_end + $high_end) / 2
+        if linear = 1
+          let next = $low_end + width * $low_spread / ($low_spread - $high_spread)
+          if $moved = 0
+            let next = next + 20u
+          else
+            let next = next - 20u
+          end
+          if next < $low_end + width / 64
+            let next = $low_end + width / 64
+          end
+          if next > $high_end - width / 64
+            let next = $high_end - width / 64
+          end
+        end
+        set trial        = "$&next"
+        set width_before = $width_last
+        set width_last   = "$&width"
+      end
+    end
+
+    * One side only: the next trial lies 20 uV past the zero estimated
+    * from the slope once, else one reach further out, the reach
+    * doubling each time. No trial lies beyond one LSB from the ideal,
+    * and a decision there on the same side ends the search.
+    if $bracketed = 0
+      let side = 1
+      if $high_known = 1
+        let side = -1
+      end
+      let estimated = 0
+      let value = $slope
+      if value > 0
+        if abs($spread) < $saturated
+          let next      = $trial - $spread / $slope + side * 20u
+          let estimated = 1
+        end
+      end
+      set slope = 0
+      if estimated = 0
+        let next  = $trial + side * $reach
+        let value = 2 * $reach
+        set reach = "$&value"
+      end
+      if side * (next - $trial) < 20u
+        let next = $trial + side * 20u
+      end
+      if side * (next - $ideal) > $lsb
+        let next = $ideal + side * $lsb
+      end
+      let value = side * ($trial - $ideal)
+      if value >= $lsb * 0.999999
+        set found  = 1
+        set beyond = 1
+      end
+      set trial = "$&next"
+    end
   end
-  if $found = 1
+
+  * a threshold beyond one LSB is left unprinted
+  if $stalled = 1
+    set beyond = 1
+    echo "offset: case $case not bracketed to 0.1 mV in $trials transients"
+  end
+  if $beyond = 0
+    let threshold = ($low_end + $high_end) / 2
+    let offset    = (threshold - $ideal) * 1000
     if $case = 0
+      set mid_found = 1
+      let value = threshold - $ideal
+      set mid_shift = "$&value"
       echo "mid_mv = $&offset"
     else
       echo "top_mv = $&offset"
     end
   else
-    echo "offset: threshold outside the bracket of one LSB"
+    if $stalled = 0
+      echo "offset: threshold outside the bracket of one LSB"
+    end
   end
 end
 
-if $late > 0
-  echo "offset: $late of $decisions decisions ran to 2.3 ns"
-end
+echo "offset: $transients transients"
 .endc
 .end

@@ -13,7 +13,7 @@ from lisfa.quantizer import bias, clock, comparator, maps
 from lisfa.quantizer.harness import run
 
 PORTS = " ".join(comparator.PORTS)
-STEP  = 2 * 0.025 / 2 ** 9       # largest final bisection step, V
+WIDTH = 1e-4                     # widest final offset bracket, V
 
 # Dummy bias and clock for the behavioural comparators, which ignore
 # the bias; LATCH follows CLK without delay
@@ -31,14 +31,18 @@ requalize EQUALIZEB VDD 1meg
 """
 
 
-def behavioural(delay, polarity=1, glitch=False):
+def behavioural(delay, polarity=1, glitch=False, inverted=False):
     """Master-slave comparator: decides on the rising CLK edge, shows the
     decision on XN and XP as the StrongARM does, and its output follows
-    an RC charge whose VDD/2 crossing comes a known delay later. With glitch, OUT also rises for about 0.14 ns after every
-    edge, as a NAND latch does while both StrongARM outputs fall."""
+    an RC charge whose VDD/2 crossing comes a known delay later. With
+    polarity -1 it decides the wrong way throughout; with inverted, only
+    its output latch holds the wrong value. With glitch, OUT also rises
+    for about 0.14 ns after every edge, as a NAND latch does while both
+    StrongARM outputs fall."""
     sign = "> 0" if polarity > 0 else "< 0"
     conductance = math.log(2) * 1e-12 / delay
-    level = "max(v(ramp), v(edge) * (v(late) < 0.5 ? 1 : 0))" if glitch else "v(ramp)"
+    held = "(1 - v(ramp))" if inverted else "v(ramp)"
+    level = f"max({held}, v(edge) * (v(late) < 0.5 ? 1 : 0))" if glitch else held
     lines = [
         f".subckt lisfa_comparator {PORTS}",
         f"bdecide decide 0 v = (v(vinp) - v(vinn) - v(refp) + v(refn)) {sign} ? 1 : 0",
@@ -57,7 +61,7 @@ def behavioural(delay, polarity=1, glitch=False):
         "bxn xn 0 v = v(vdd) * (1 - v(slave))",
         "bxp xp 0 v = v(vdd) * v(slave)",
         f"bout out 0 v = v(vdd) * {level}",
-        "boutb outb 0 v = v(vdd) * (1 - v(ramp))",
+        f"boutb outb 0 v = v(vdd) * (1 - {held})",
         ".model switch sw vt=0 vh=0 ron=1 roff=1e12",
         ".ends",
     ]
@@ -83,57 +87,96 @@ def sized(offset_mv=0.0, split=False):
 
 # ── offset bench ──────────────────────────────────────────────
 
-def test_offset_reads_a_series_source(tmp_path):
-    plain, _ = run("benches/offset.sp", sized(0.0), tmp_path / "plain")
-    shifted, _ = run("benches/offset.sp", sized(7.0), tmp_path / "shifted")
-    assert shifted["mid_mv"] - plain["mid_mv"] == pytest.approx(7.00, abs=1e3 * STEP)
+def transients(output, bench):
+    found = re.findall(rf"^{bench}: (\d+) transients$", output, re.M)
+    assert len(found) == 1
+    return int(found[0])
 
 
-def test_offset_reads_a_split_source_at_the_top(tmp_path):
+@pytest.fixture(scope="module")
+def plain(tmp_path_factory):
+    figures, _ = run("benches/offset.sp", sized(0.0), tmp_path_factory.mktemp("plain"))
+    return figures
+
+
+def test_offset_reads_a_series_source(tmp_path, plain):
+    shifted, _ = run("benches/offset.sp", sized(7.0), tmp_path)
+    assert shifted["mid_mv"] - plain["mid_mv"] == pytest.approx(7.00, abs=1e3 * WIDTH)
+
+
+@pytest.mark.parametrize("offset_mv", [15.0, -40.0])
+def test_offset_finds_a_series_source_past_the_first_reach(tmp_path, plain, offset_mv):
+    # Past the first reach of 3.125 mV and past the old fixed brackets
+    # of 12.8 and 25 mV, on either side
+    shifted, output = run("benches/offset.sp", sized(offset_mv), tmp_path)
+    assert shifted["mid_mv"] - plain["mid_mv"] == pytest.approx(offset_mv, abs=1e3 * WIDTH)
+    assert 2 <= transients(output, "offset") <= 40
+
+
+def test_offset_reads_a_split_source_at_the_top(tmp_path, plain):
     # At the top pair the low pair has less gain, so a source on one
     # input reads low; split over both inputs it reads in full.
-    plain, _ = run("benches/offset.sp", sized(0.0), tmp_path / "plain")
-    shifted, _ = run("benches/offset.sp", sized(7.0, split=True), tmp_path / "shifted")
-    assert shifted["top_mv"] - plain["top_mv"] == pytest.approx(7.00, abs=1e3 * STEP)
+    shifted, _ = run("benches/offset.sp", sized(7.0, split=True), tmp_path)
+    assert shifted["top_mv"] - plain["top_mv"] == pytest.approx(7.00, abs=1e3 * WIDTH)
 
 
 def test_offset_reads_a_behavioural_threshold(tmp_path):
     cells = behavioural(0.5e-9).replace("- v(refp) + v(refn)) > 0", "- v(refp) + v(refn) - 0.007) > 0")
-    figures, _ = run("benches/offset.sp", cells, tmp_path, models=False)
-    assert figures["mid_mv"] == pytest.approx(7.00, abs=1e3 * STEP)
-    assert figures["top_mv"] == pytest.approx(7.00, abs=1e3 * STEP)
+    figures, output = run("benches/offset.sp", cells, tmp_path, models=False)
+    assert figures["mid_mv"] == pytest.approx(7.00, abs=1e3 * WIDTH / 2)
+    assert figures["top_mv"] == pytest.approx(7.00, abs=1e3 * WIDTH / 2)
+    assert 2 <= transients(output, "offset") <= 40
 
 
-@pytest.mark.parametrize("offset_mv", [7.0, 40.0])
-def test_offset_beyond_the_narrow_brackets(tmp_path, offset_mv):
+@pytest.mark.parametrize("offset_mv", [7.0, 40.0, -40.0])
+def test_offset_beyond_the_first_reach(tmp_path, offset_mv):
     # The top pair's threshold sits 4.9 mV above the mid-scale one,
-    # outside its 0.75 mV bracket; 40 mV is outside the 25 mV bracket
+    # past its first reach of 0.375 mV; 40 mV takes four doublings of
+    # the mid-scale reach of 3.125 mV
     shifted = f"- v(refp) + v(refn) - {offset_mv / 1e3} - 0.008 * (v(refp) - v(refn))) > 0"
     cells = behavioural(0.5e-9).replace("- v(refp) + v(refn)) > 0", shifted)
     figures, _ = run("benches/offset.sp", cells, tmp_path, models=False)
-    assert figures["mid_mv"] == pytest.approx(offset_mv, abs=1e3 * STEP)
-    assert figures["top_mv"] == pytest.approx(offset_mv + 4.9, abs=1e3 * STEP)
+    assert figures["mid_mv"] == pytest.approx(offset_mv, abs=1e3 * WIDTH / 2)
+    assert figures["top_mv"] == pytest.approx(offset_mv + 4.9, abs=1e3 * WIDTH / 2)
 
 
-def test_offset_outside_the_bracket_prints_nothing(tmp_path):
-    cells = behavioural(0.5e-9).replace("- v(refp) + v(refn)) > 0", "- v(refp) + v(refn) - 0.1) > 0")
+@pytest.mark.parametrize("offset_mv", [87.0, -87.0])
+def test_offset_just_inside_one_lsb(tmp_path, offset_mv):
+    shifted = f"- v(refp) + v(refn) - {offset_mv / 1e3}) > 0"
+    cells = behavioural(0.5e-9).replace("- v(refp) + v(refn)) > 0", shifted)
+    figures, _ = run("benches/offset.sp", cells, tmp_path, models=False)
+    assert figures["mid_mv"] == pytest.approx(offset_mv, abs=1e3 * WIDTH / 2)
+    assert figures["top_mv"] == pytest.approx(offset_mv, abs=1e3 * WIDTH / 2)
+
+
+@pytest.mark.parametrize("offset_mv", [88.0, -88.0, 100.0])
+def test_offset_outside_the_bracket_prints_nothing(tmp_path, offset_mv):
+    shifted = f"- v(refp) + v(refn) - {offset_mv / 1e3}) > 0"
+    cells = behavioural(0.5e-9).replace("- v(refp) + v(refn)) > 0", shifted)
     figures, output = run("benches/offset.sp", cells, tmp_path, models=False)
     assert "mid_mv" not in figures and "top_mv" not in figures
-    assert "outside the bracket" in output
+    assert output.count("outside the bracket") == 2
 
 
 # ── decision bench ────────────────────────────────────────────
 
 @pytest.mark.parametrize("delay", [0.4e-9, 0.8e-9])
 def test_decision_reads_a_known_delay(tmp_path, delay):
-    figures, _ = run("benches/decision.sp", behavioural(delay), tmp_path, models=False)
+    figures, output = run("benches/decision.sp", behavioural(delay), tmp_path, models=False)
     assert figures["decision_ns"] == pytest.approx(delay * 1e9, rel=0.02)
+    assert 6 <= transients(output, "decision") <= 84
 
 
 def test_wrong_decision_voids(tmp_path):
-    figures, output = run("benches/decision.sp", behavioural(0.5e-9, polarity=-1), tmp_path, models=False)
+    figures, output = run("benches/decision.sp", behavioural(0.5e-9, inverted=True), tmp_path, models=False)
     assert "decision_ns" not in figures
     assert "wrong or missing" in output
+
+
+def test_comparator_without_a_threshold_voids(tmp_path):
+    figures, output = run("benches/decision.sp", behavioural(0.5e-9, polarity=-1), tmp_path, models=False)
+    assert "decision_ns" not in figures
+    assert "threshold not found" in output
 
 
 def test_glitch_is_not_a_decision(tmp_path):
@@ -142,7 +185,7 @@ def test_glitch_is_not_a_decision(tmp_path):
 
 
 def test_glitch_before_a_wrong_decision_voids(tmp_path):
-    cells = behavioural(0.8e-9, polarity=-1, glitch=True)
+    cells = behavioural(0.8e-9, inverted=True, glitch=True)
     figures, output = run("benches/decision.sp", cells, tmp_path, models=False)
     assert "decision_ns" not in figures
     assert "wrong or missing" in output
