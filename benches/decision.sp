@@ -49,8 +49,6 @@ let value = v(lsb)
 set lsb = "$&value"
 let value = v(vdd)
 set supply = "$&value"
-let value = 0.8 * v(vdd)
-set saturated = "$&value"
 let value = v(top)
 set top = "$&value"
 let value = v(bottom)
@@ -95,8 +93,8 @@ foreach case 0 1
   set high_known   = 0
   set low_end      = 0
   set high_end     = 0
-  set low_spread   = 0
-  set high_spread  = 0
+  set low_level    = 0
+  set high_level   = 0
   set width_before = 1
   set width_last   = 1
   set trials       = 0
@@ -106,13 +104,24 @@ foreach case 0 1
   * Threshold with a neutral history, to under 50 uV: each trial is a
   * transient from a fresh operating point at the input under test,
   * and the StrongARM's XP - XN at 3.5 ns, 2.5 ns after the rising CLK
-  * edge, is the spread, whose sign is the decision.
+  * edge, is the spread, whose sign is the decision. The spread nears
+  * the supply as a tanh does, so atanh(spread / VDD), the level, is
+  * close to linear in the input over several millivolts.
   while $found = 0
     alter vdiff dc = $trial
     tran 50p 3.5n 0 50p
     let value = v(xdut.xp)[length(time) - 1] - v(xdut.xn)[length(time) - 1]
     set spread = "$&value"
     destroy all
+    let ratio = $spread / $supply
+    if ratio > 0.999
+      let ratio = 0.999
+    end
+    if ratio < -0.999
+      let ratio = -0.999
+    end
+    let value = atanh(ratio)
+    set level = "$&value"
     let value = $transients + 1
     set transients = "$&value"
     let value = $trials + 1
@@ -121,12 +130,12 @@ foreach case 0 1
     let value = $spread
     if value > 0
       set high_end    = $trial
-      set high_spread = $spread
+      set high_level  = $level
       set high_known  = 1
       set moved       = 1
     else
       set low_end     = $trial
-      set low_spread  = $spread
+      set low_level   = $level
       set low_known   = 1
       set moved       = 0
     end
@@ -143,29 +152,19 @@ foreach case 0 1
     end
 
     * Bracket: done under 50 uV. Otherwise the next trial lies 10 uV
-    * past the zero of the straight line through both edges' spreads,
-    * on the side of the edge that did not just move. An edge spread
-    * beyond 80% of the supply, or a bracket not halved in two trials,
-    * is bisected instead.
+    * past the zero of the straight line through both edges' levels,
+    * on the side of the edge that did not just move. A bracket not
+    * halved in two trials is bisected instead.
     if $bracketed = 1
       let width = $high_end - $low_end
       if width < 50u
         set found = 1
       else
-        let linear = 0
-        if abs($low_spread) < $saturated
-          if abs($high_spread) < $saturated
-            let linear = 1
-            let value = ($high_spread - $low_spread) / width
-            set slope = "$&value"
-          end
-        end
-        if width > $width_before / 2
-          let linear = 0
-        end
+        let value = ($high_level - $low_level) / width
+        set slope = "$&value"
         let next = ($low_end + $high_end) / 2
-        if linear = 1
-          let next = $low_end + width * $low_spread / ($low_spread - $high_spread)
+        if width <= $width_before / 2
+          let next = $low_end + width * $low_level / ($low_level - $high_level)
           if $moved = 0
             let next = next + 10u
           else
@@ -195,10 +194,8 @@ foreach case 0 1
       let estimated = 0
       let value = $slope
       if value > 0
-        if abs($spread) < $saturated
-          let next      = $trial - $spread / $slope + side * 10u
-          let estimated = 1
-        end
+        let next      = $trial - $level / $slope + side * 10u
+        let estimated = 1
       end
       set slope = 0
       if estimated = 0
