@@ -139,6 +139,8 @@ foreach case 0 1
       set low_known   = 1
       set moved       = 0
     end
+
+    * a search still open after 40 trials ends without a threshold
     set bracketed = 0
     if $low_known = 1
       if $high_known = 1
@@ -233,9 +235,9 @@ foreach case 0 1
 
   * 1 mV beyond the threshold, after an opposite full-scale decision;
   * the input moves at the falling edge with a 5 ns ramp. A maximum
-  * step of 25 ps gave the delays of 10 ps within 1.4% on the schematic
-  * at tt and ff_cold, and within 0.1% and with the same wrong
-  * decisions on the extracted comparator at tt, at 40% of the cost.
+  * step of 25 ps reads the delay about 11 ps later than 10 ps does,
+  * from the clock and latch edges, at 40% of the cost: 1.5% of the
+  * schematic's 0.8 ns at tt, 0.1% of the extracted comparator's 2.1 ns.
   if $beyond = 0
     foreach sign 1 -1
       let finish = $threshold + $sign * 0.001

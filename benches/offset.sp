@@ -136,6 +136,8 @@ foreach case 0 1
       set low_known   = 1
       set moved       = 0
     end
+
+    * a search still open after 40 trials ends without a threshold
     set bracketed = 0
     if $low_known = 1
       if $high_known = 1
