@@ -106,8 +106,8 @@ def test_offset_reads_a_series_source(tmp_path, plain):
 
 @pytest.mark.parametrize("offset_mv", [15.0, -40.0])
 def test_offset_finds_a_series_source_past_the_first_reach(tmp_path, plain, offset_mv):
-    # Past the first reach of 3.125 mV and past the old fixed brackets
-    # of 12.8 and 25 mV, on either side
+    # Past the first reach of 3.125 mV, and past 12.8 and 25 mV, where a
+    # fixed bracket would clamp it, on either side
     shifted, output = run("benches/offset.sp", sized(offset_mv), tmp_path)
     assert shifted["mid_mv"] - plain["mid_mv"] == pytest.approx(offset_mv, abs=1e3 * WIDTH)
     assert 2 <= transients(output, "offset") <= 40
