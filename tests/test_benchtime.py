@@ -9,12 +9,12 @@ import pytest
 from lisfa.checks import benchtime
 
 
-def run_folder(root, bench, name, seconds, cycles=None, said=None):
+def run_folder(root, bench, name, seconds, cycles=None, said=None, unit="cycles"):
     folder = root / "spec" / bench / name
     folder.mkdir(parents=True)
     deck, log = folder / "run.sp", folder / "run.log"
     deck.write_text("deck\n")
-    log.write_text(said if said is not None else f"ngspice output\n{bench}: {cycles:g} cycles\n")
+    log.write_text(said if said is not None else f"ngspice output\n{bench}: {cycles:g} {unit}\n")
     os.utime(deck, (1000.0, 1000.0))
     os.utime(log, (1000.0 + seconds, 1000.0 + seconds))
 
@@ -26,27 +26,27 @@ def fault_log(root, name, text):
 
 
 # ── hand-made run ─────────────────────────────────────────────
-# offset: 2 + 4 + 3 s = 9 s, 3 runs of 30, 32 and 31 cycles
-# decision: 6 s, 12 cycles; benches 15 s = 0.25 core-minutes
+# offset: 2 + 4 + 3 s = 9 s, 3 runs of 30, 32 and 31 transients
+# decision: 6 s, 12 transients; benches 15 s = 0.25 core-minutes
 # faults: latch 2 runs of 60 s and 90 s (2.5 core-minutes, 62 cycles)
 # plus a clean run of 1.5 core-minutes; total 0.25 + 4.0 = 4.25
 
 def hand_made(root):
-    run_folder(root, "offset", "tt_sample_1", 2.0, 30)
-    run_folder(root, "offset", "tt_sample_2", 4.0, 32)
-    run_folder(root, "offset", "ss_hot_sample_1", 3.0, 31)
-    run_folder(root, "decision", "ff_hot", 6.0, 12)
+    run_folder(root, "offset", "tt_sample_1", 2.0, 30, unit="transients")
+    run_folder(root, "offset", "tt_sample_2", 4.0, 32, unit="transients")
+    run_folder(root, "offset", "ss_hot_sample_1", 3.0, 31, unit="transients")
+    run_folder(root, "decision", "ff_hot", 6.0, 12, unit="transients")
     fault_log(root, "latch_half_width", "row offset_mid, missed\n"
-              "bench time: offset 2 runs 62 cycles 2.50 core-minutes\n")
-    fault_log(root, "clean-0a1b2c3d", "bench time: offset 2 runs 61 cycles 1.50 core-minutes\n")
+              "bench time: offset 2 runs 62 transients 2.50 core-minutes\n")
+    fault_log(root, "clean-0a1b2c3d", "bench time: offset 2 runs 61 transients 1.50 core-minutes\n")
     fault_log(root, "ring_missing", "lisfa_comparator: metal 1 closes 4 of 5 rings\n")
 
 
 def test_sums_of_a_hand_made_run(tmp_path):
     hand_made(tmp_path)
     found = benchtime.runs(tmp_path / "spec")
-    assert found["offset"]["tt"] == [pytest.approx((2.0, 30.0)), pytest.approx((4.0, 32.0))]
-    assert benchtime.totals(found["offset"]) == (3, 93.0, pytest.approx(0.15))
+    assert found["offset"]["tt"] == [(pytest.approx(2.0), 30.0, "transients"), (pytest.approx(4.0), 32.0, "transients")]
+    assert benchtime.totals(found["offset"]) == (3, 93.0, "transients", pytest.approx(0.15))
     lines = benchtime.report(found, benchtime.faults(tmp_path / "faults"))
     rows = {line.split()[0]: line.split() for line in lines if line and not line.startswith(" ")}
     assert rows["offset"][1:4] == ["3", "93", "0.15"]
@@ -128,3 +128,10 @@ def test_main_prints_the_total(tmp_path, capsys):
     hand_made(tmp_path)
     assert benchtime.main([str(tmp_path)]) == 0
     assert "4.25 core-minutes in benches and faults" in capsys.readouterr().out
+
+
+def test_one_bench_in_two_units(tmp_path):
+    run_folder(tmp_path, "offset", "tt_sample_1", 2.0, 30, unit="transients")
+    run_folder(tmp_path, "offset", "tt_sample_2", 2.0, 30, unit="cycles")
+    with pytest.raises(benchtime.BenchTimeError, match="both cycles and transients"):
+        benchtime.totals(benchtime.runs(tmp_path / "spec")["offset"])

@@ -22,8 +22,10 @@ SHARE = {
     "faults":     (15.0,  5.0),
 }
 
-CYCLES  = re.compile(r"^(\w+): ([0-9]+(?:\.[0-9]+)?) cycles\b", re.M)
-SUMMARY = re.compile(r"^bench time: (\w+) (\d+) runs ([0-9]+(?:\.[0-9]+)?) cycles "
+# The flash benches count clock cycles, the comparator benches their
+# short transients, each from an operating point
+COUNT   = re.compile(r"^(\w+): ([0-9]+(?:\.[0-9]+)?) (cycles|transients)\b", re.M)
+SUMMARY = re.compile(r"^bench time: (\w+) (\d+) runs ([0-9]+(?:\.[0-9]+)?) (cycles|transients) "
                      r"([0-9]+(?:\.[0-9]+)?) core-minutes$", re.M)
 
 
@@ -34,9 +36,10 @@ class BenchTimeError(Exception):
 # ── bench runs ────────────────────────────────────────────────
 
 def runs(folder):
-    """{bench: {corner: [(seconds, cycles) of each run]}} from the run
-    folders, each run lasting from its deck to the end of its log and
-    its cycles read from the line 'BENCH: N cycles' of the log."""
+    """{bench: {corner: [(seconds, count, unit) of each run]}} from the
+    run folders, each run lasting from its deck to the end of its log
+    and its count read from the line 'BENCH: N cycles' (or transients)
+    of the log."""
     folder = Path(folder)
     if not folder.is_dir():
         raise BenchTimeError(f"no bench runs in {folder}; run signoff first")
@@ -46,37 +49,41 @@ def runs(folder):
         if not log.is_file():
             raise BenchTimeError(f"{deck.parent} has a deck and no log")
         bench = deck.parent.parent.name
-        counts = [float(cycles) for name, cycles in CYCLES.findall(log.read_text(errors="replace"))
+        counts = [(float(count), unit) for name, count, unit in COUNT.findall(log.read_text(errors="replace"))
                   if name == bench]
         if len(counts) != 1:
             said = "no cycle count" if not counts else f"{len(counts)} cycle counts"
-            raise BenchTimeError(f"{log} gives {said} ('{bench}: N cycles')")
+            raise BenchTimeError(f"{log} gives {said} ('{bench}: N cycles' or 'N transients')")
         corner = deck.parent.name.split("_sample_")[0]
-        found[bench][corner].append((log.stat().st_mtime - deck.stat().st_mtime, counts[0]))
+        found[bench][corner].append((log.stat().st_mtime - deck.stat().st_mtime, *counts[0]))
     if not found:
         raise BenchTimeError(f"no bench runs in {folder}")
     return found
 
 
 def totals(corners):
-    """(runs, cycles, core-minutes) of one bench over its corners."""
+    """(runs, count, unit, core-minutes) of one bench over its corners;
+    a bench whose runs count in two units can't be summed."""
     every = [run for each in corners.values() for run in each]
-    return len(every), sum(cycles for _, cycles in every), sum(seconds for seconds, _ in every) / 60
+    units = {unit for _, _, unit in every}
+    if len(units) != 1:
+        raise BenchTimeError(f"runs of one bench count both {' and '.join(sorted(units))}")
+    return len(every), sum(count for _, count, _ in every), units.pop(), sum(run[0] for run in every) / 60
 
 
 def summary(found):
     """One line a bench, read back by faults() from a fault's log."""
     lines = []
     for bench, corners in sorted(found.items()):
-        count, cycles, minutes = totals(corners)
-        lines.append(f"bench time: {bench} {count} runs {cycles:g} cycles {minutes:.2f} core-minutes")
+        count, cycles, unit, minutes = totals(corners)
+        lines.append(f"bench time: {bench} {count} runs {cycles:g} {unit} {minutes:.2f} core-minutes")
     return lines
 
 
 # ── fault runs ────────────────────────────────────────────────
 
 def faults(folder):
-    """{fault: [(bench, runs, cycles, core-minutes)]} from the summary
+    """{fault: [(bench, runs, count, core-minutes)]} from the summary
     lines that each fault's command printed into its log; the clean
     runs that signoff makes of a command are named 'clean'. A fault
     whose command runs no bench has an empty list."""
@@ -89,7 +96,7 @@ def faults(folder):
         text = log.read_text(errors="replace")
         said = re.findall(r"^bench time: .*$", text, re.M)
         found[name] = [(bench, int(count), float(cycles), float(minutes))
-                       for bench, count, cycles, minutes in SUMMARY.findall(text)]
+                       for bench, count, cycles, _, minutes in SUMMARY.findall(text)]
         if len(said) != len(found[name]):
             raise BenchTimeError(f"{log} has a bench time line that can't be read")
     return found
@@ -104,19 +111,19 @@ def share(name):
 
 def report(found, fault_runs=None):
     fault_runs = fault_runs or {}
-    lines = [f"{'bench':12s} {'corner':8s} {'runs':>5s} {'cycles':>8s} {'s per run':>10s} {'longest':>8s}"]
+    lines = [f"{'bench':12s} {'corner':8s} {'runs':>5s} {'count':>8s} {'s per run':>10s} {'longest':>8s}"]
     total = 0.0
     for bench, corners in sorted(found.items()):
         for corner, each in sorted(corners.items()):
-            seconds = [second for second, _ in each]
-            lines.append(f"{bench:12s} {corner:8s} {len(each):5d} {sum(c for _, c in each):8g} "
+            seconds = [run[0] for run in each]
+            lines.append(f"{bench:12s} {corner:8s} {len(each):5d} {sum(run[1] for run in each):8g} "
                          f"{sum(seconds) / len(seconds):10.2f} {max(seconds):8.2f}")
-    lines += ["", f"{'bench':12s} {'runs':>5s} {'cycles':>8s} {'core-min':>9s} {'share':>6s} {'goal':>5s}"]
+    lines += ["", f"{'bench':12s} {'runs':>5s} {'count':>8s} {'core-min':>9s} {'share':>6s} {'goal':>5s}  unit"]
     for bench, corners in sorted(found.items()):
-        count, cycles, minutes = totals(corners)
+        count, cycles, unit, minutes = totals(corners)
         total += minutes
         lines.append(f"{bench:12s} {count:5d} {cycles:8g} {minutes:9.2f} "
-                     f"{share(bench) if bench in SHARE else '     -     -'}")
+                     f"{share(bench) if bench in SHARE else '     -     -'}  {unit}")
     fault_minutes = 0.0
     for fault, benches in sorted(fault_runs.items()):
         count = sum(each[1] for each in benches)
