@@ -22,7 +22,7 @@ SIZING_MISSES := --listed-miss "full scale"
 LOADED_MISSES :=
 
 .PHONY: all venv build test pytest signoff sizing sizing-write loaded offset-mc check-rings check-ladder \
-        check-wiring bench-times fault-row flash-estimate tables bench-generate clean
+        check-wiring bench-times fault-row settings-proof flash-proof flash-estimate tables bench-generate clean
 
 # ── build ─────────────────────────────────────────────────────
 
@@ -94,6 +94,39 @@ fault-row:
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(FLAGS) || status=$$?; \
 	$(PY) -m lisfa.checks.benchtime --summary build/signoff/$(basename $(notdir $(CONFIG))).sim.$(BENCH)/spec || status=1; \
 	exit $$status
+
+# ── simulator settings ────────────────────────────────────────
+# Benches under benches/settings/reference.spice and chosen.spice, their
+# figures compared run by run: the comparator benches at tt and the
+# slowest corner in every test run, the flash benches on demand. A
+# missed row does not stop the runs, since the figures are compared.
+PROOF_CORNERS  ?= tt,ff_cold
+PROOF_SAMPLES  ?= 3
+FLASH_CORNERS  ?= tt,ff_cold
+FLASH_FLAGS    ?= --schematic
+
+settings-proof: build
+	@mkdir -p build/settings
+	@for setting in reference chosen; do \
+	    for bench in offset decision; do \
+	        samples=$$(test $$bench = offset && echo "--samples $(PROOF_SAMPLES)"); \
+	        PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) $$bench --corner $(PROOF_CORNERS) $$samples \
+	            -D settings=$$setting --out build/settings/$$bench-$$setting > build/settings/$$bench-$$setting.log 2>&1 \
+	            || echo "settings: signoff sim $$bench under $$setting exited $$?; see build/settings/$$bench-$$setting.log"; \
+	    done; \
+	done
+	$(PY) -m lisfa.checks.settings build/settings/offset-reference/spec build/settings/offset-chosen/spec
+	$(PY) -m lisfa.checks.settings build/settings/decision-reference/spec build/settings/decision-chosen/spec
+
+flash-proof: build
+	@mkdir -p build/settings
+	@for setting in reference chosen; do \
+	    PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) thresholds fft kickback --corner $(FLASH_CORNERS) \
+	        $(FLASH_FLAGS) -D settings=$$setting --out build/settings/flash-$$setting \
+	        > build/settings/flash-$$setting.log 2>&1 \
+	        || echo "settings: signoff sim under $$setting exited $$?; see build/settings/flash-$$setting.log"; \
+	done
+	$(PY) -m lisfa.checks.settings build/settings/flash-reference/spec build/settings/flash-chosen/spec
 
 # ── flash estimate ────────────────────────────────────────────
 # Extraction only where its netlists are missing, since a signoff run

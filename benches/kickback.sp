@@ -75,9 +75,7 @@ cd14     d14     0   20f
 cd15     d15     0   20f
 
 * One transient of the whole sequence. Its 0.5 ns print step is also
-* the largest time step. Under the HSPICE compatibility that sign-off
-* sets, KLU took the tt run from 153 s to 93 s with the same tap_mv.
-.option klu
+* the largest time step.
 .tran 0.5n {16 * period}
 
 .control

@@ -55,8 +55,7 @@ cd14     d14     0   20f
 cd15     d15     0   20f
 
 * A 2 ns largest step gave the same thresholds at tt as 0.5 ns, in a
-* fifth less time; KLU another sixth less.
-.option klu
+* fifth less time.
 
 .control
 set num_threads=1

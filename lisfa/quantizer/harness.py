@@ -16,6 +16,7 @@ TT = {"process": "tt", "temp": 27, "vdd": 1.80, "lsb": 0.0875, "vcm": 1.10, "vre
 # ngspice set as sign-off sets it. Without HSPICE compatibility the
 # flash schematic loads in 61 s against 5 s, and a kit device of L = 1 um
 # takes the 0.5 to 1 um model bin where sign-off takes the 1 to 2 um one.
+SETTINGS = Path(__file__).resolve().parents[2] / "benches" / "settings" / "chosen.spice"
 INIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa")
 
 
@@ -23,13 +24,15 @@ class HarnessError(Exception):
     """A deck could not be run or printed nothing to read."""
 
 
-def assemble(deck, cells, corner=TT, models=True):
-    """The deck with the corner's models and parameters and the cells
-    in place of its title line, as sign-off would run it."""
+def assemble(deck, cells, corner=TT, models=True, settings=SETTINGS):
+    """The deck with the corner's models and parameters, the simulator
+    settings and the cells in place of its title line, as sign-off
+    would run it."""
     lines = Path(deck).read_text().splitlines()
     header = [lines[0]]
     if models:
         header.append(sky130.corner_library(corner["process"], corner.get("res", "typical"), corner.get("cap", "typical")))
+    header.append(f".include {Path(settings).resolve()}")
     header.append(f".temp {corner['temp']}")
     for name in ("vdd", "lsb", "vcm", "vrefn", "vrefp", "fclk"):
         header.append(f".param {name}={corner[name]}")

@@ -1,0 +1,7 @@
+* ──────────────────────────────────────────────────────────────
+* chosen.spice   simulator settings of every bench
+* ──────────────────────────────────────────────────────────────
+
+* Under the HSPICE compatibility that sign-off sets, the default
+* sparse solver took 1.6 times as long as KLU on the same matrix.
+.option klu
