@@ -11,7 +11,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/lisfa_*.toml))
 
 # Option lines and one .spiceinit line of the second flash-estimate run,
 # and its ngspice runs at once
-ESTIMATE_OPTIONS ?= bypass=1
+ESTIMATE_OPTIONS ?=
 ESTIMATE_INIT    ?=
 ESTIMATE_JOBS    ?= 1
 EXTRACTED        := $(foreach cell,comparator bias clock ladder,build/signoff/lisfa_sky130/netlists/lisfa_$(cell).spice)
@@ -40,7 +40,7 @@ build: $(PY)
 
 # ── tests and sign-off ────────────────────────────────────────
 
-test: pytest sizing loaded signoff check-ladder check-wiring bench-times
+test: pytest sizing loaded signoff check-ladder check-wiring bench-times settings-proof
 	@echo "── signoff/pending ──"
 	@cat signoff/pending
 

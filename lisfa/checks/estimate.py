@@ -505,16 +505,18 @@ def main(argv=None):
     parser.add_argument("--option", action="append", default=[],
                         help="option line added for a second run of each bench and corner, as 'bypass=1'")
     parser.add_argument("--init", action="append", default=[],
-                        help=".spiceinit line of the second run, as 'set ngbehavior=hsa'")
+                        help=".spiceinit line added for the second run, as 'set ngdebug'")
     parser.add_argument("--no-reference", action="store_true", help="skip the runs with the decks' own options")
     parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once")
     parser.add_argument("--folder", default=FOLDER)
     args = parser.parse_args(argv)
     benches = args.bench or list(BENCHES)
     corner_names = args.corner or list(CORNERS)
-    settings = [] if args.no_reference else [("deck", (), ())]
+    # Both runs set ngspice as sign-off sets it, and take the chosen
+    # simulator settings through the harness.
+    settings = [] if args.no_reference else [("deck", (), harness.INIT)]
     if args.option or args.init:
-        settings.append(("added", tuple(args.option), tuple(args.init)))
+        settings.append(("added", tuple(args.option), harness.INIT + tuple(args.init)))
     if not settings:
         print("flash estimate: ERROR --no-reference without --option or --init leaves nothing to run")
         return 2

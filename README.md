@@ -11,7 +11,7 @@ Two commands do all the set-up on a fresh machine. Both create the venv `.venv` 
 | command | what it does |
 |---|---|
 | `make` | builds every netlist and layout on the default kit (`KIT=sky130`) into `build/` |
-| `make test` | builds, runs pytest, the comparator sizing checks and the loaded runs, runs `signoff run` on every configuration in `signoff/`, checks the ladder resistance and the comparator's output wiring, prints the bench times and `signoff/pending` |
+| `make test` | builds, runs pytest, the comparator sizing checks and the loaded runs, runs `signoff run` on every configuration in `signoff/`, checks the ladder resistance and the comparator's output wiring, prints the bench times, proves the simulator settings on the comparator benches and prints `signoff/pending` |
 
 `.ci/run` installs the system packages it needs and then calls `make test`.
 
@@ -71,8 +71,11 @@ Five benches run in `signoff run`. `benches/offset.sp` bisects the threshold at 
 | `make check-ladder` | simulates the extracted ladder at tt and compares each segment with the hand figure (part of `make test`) |
 | `make check-wiring` | sums the extracted capacitance of each preamplifier output, its partner counted twice, against the sizing's 100 fF (part of `make test`) |
 | `make bench-generate` | times the generation of every cell, netlist and GDS, into `build/bench` |
-| `make bench-times` | prints the time of each bench run of the last `signoff run`, by corner |
-| `make flash-estimate` | joins the extracted comparator, bias, clock and ladder by the schematic top level of `lisfa_flash4` (extracting them first where their netlists are missing), runs three clock periods of the thresholds, fft and kickback stimuli at tt and ff_cold with the decks' options and again with `ESTIMATE_OPTIONS` added (default `bypass=1`) and `ESTIMATE_INIT` as its `.spiceinit` line, and prints load, seconds, time points and Newton iterations a cycle with the core-minutes they project for five corners |
+| `make bench-times` | prints, for the last `signoff run`, each bench's runs, cycles (flash benches) or transients (comparator benches) and core-minutes by corner and in all against its share of the CI budget, the bench runs of each fault, and the total in core-minutes (part of `make test`) |
+| `make fault-row BENCH=B CORNER=C [FLAGS=…]` | runs one bench at one corner with `signoff sim`, which exits 1 when a binding row is missed, and prints the bench's runs, cycles and core-minutes; the command of the faults that re-run a row at their named corner |
+| `make settings-proof` | runs the offset bench (three samples) and the decision bench at tt and ff_cold under `benches/settings/reference.spice` and under `benches/settings/chosen.spice`, and compares every figure run by run within the tolerances of `lisfa.checks.settings` (part of `make test`) |
+| `make flash-proof` | the same for the thresholds, fft and kickback benches on the flash (`FLASH_FLAGS=--schematic` while the flash has no layout); its result is recorded in `doc/flash_sky130.rst` with the commit it ran on |
+| `make flash-estimate` | joins the extracted comparator, bias, clock and ladder by the schematic top level of `lisfa_flash4` (extracting them first where their netlists are missing), runs three clock periods of the thresholds, fft and kickback stimuli at tt and ff_cold as sign-off sets ngspice, with the chosen settings, and again with `ESTIMATE_OPTIONS` and an `ESTIMATE_INIT` line where given, and prints load, seconds, time points and Newton iterations a cycle with the core-minutes they project for five corners |
 | `make clean` | removes `build/` |
 
 The ring check (`python -m lisfa.checks.rings build/gds`) traces the tap diffusion, licon, li1, mcon and metal 1 of every ring separately and compares the number of closed rings in each cell with the number the generator wrote beside the GDS (`CELL.rings.json`). It exits 0 when every ring is closed, 1 when one is open or missing, and 2 when its input can't be read.
