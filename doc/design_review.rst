@@ -633,3 +633,91 @@ The INL is that of comparator 5 or 11, computed by
 comparator kept its clean threshold within one bisection step. The
 corners marked not recorded had not finished when this table was
 written; the faults check of every ``signoff run`` judges all five.
+
+9 Review of the rebuilt bench budget
+====================================
+
+Plan Sections 7 and 9 were rebuilt from measured costs after the CI run
+of commit 39bd7ec took 103 minutes on eight cores, and a reviewer who
+had no part in the change found the cases B1 to B5 by arithmetic. The
+table below gives each case and the test or run of this project that
+now covers it. The figures come from the working-tree ``signoff run``
+of this part and from the runs named in ``doc/flash_sky130.rst``
+Section 7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - B1
+     - high
+     - The first budget of 60 core-minutes a kit was exactly 60 minutes
+       on two cores before install and build, and one kit at the first
+       step of 150 core-minutes took 75 minutes on two cores.
+     - The budget counts install and build as serial rows and leaves
+       10 minutes to spare on two cores: 150 core-minutes a kit at the
+       first step, 45 at the goal.
+     - ``make bench-times`` prints each bench's runs, cycles or
+       transients and core-minutes against its share and goal, the
+       bench runs of every fault and the total; ``.ci/run`` prints its
+       wall time and its user and system core-minutes at the end.
+       ``tests/test_benchtime.py`` holds the sums to a hand-made run.
+   * - B2
+     - high
+     - Narrow brackets about the ideal thresholds fail under a 4-to-12
+       tap short (fourteen of fifteen) or a 1% ladder gain error, and
+       the widened search then costs 93 to 225 cycles a corner.
+     - The thresholds bench seeds each bracket at TAP k minus TAP 16-k
+       from the operating point, so gain error and tap shorts move the
+       seeds; failed brackets are re-seeded from one full-scale
+       staircase in ½ LSB steps, with cycles only for the unresolved
+       comparators.
+     - ``tests/test_thresholds.py`` on the behavioural flash: seeds
+       that hold (46.5 cycles), a 1% gain error and the 4-to-12 short
+       (46.5 cycles, no re-seed), a comparator 3 LSB from its seed
+       (re-seeded and found), one at full scale and a stuck one (run
+       voided). The schematic flash takes 46.5 cycles a corner at every
+       corner of the ``signoff run``.
+   * - B3
+     - high
+     - A fixed ±12.8 mV offset bracket clamps the latch fault's shift,
+       so the fault passes in most seeds.
+     - A bracket that does not hold is widened up to one LSB, never
+       clamped; beyond one LSB the sample prints no figure and voids
+       the row.
+     - ``tests/test_benches.py``: series sources of +15 mV and -40 mV
+       past the first reach are read, behavioural thresholds of ±87 mV
+       are found and ±88 mV void. The latch fault is caught at ff_hot
+       in the faults check.
+   * - B4
+     - medium
+     - A one-comparator miss planted 0.9 mV past the inl limit is caught
+       or not depending on the bisection grid and the comparator's own
+       offset, and a fault caught at "one corner" lets the corner be
+       picked after the result.
+     - Each fault that re-runs a row names its corner in its entry
+       before it runs: the corner of the row's least margin in the run
+       before. The one-comparator faults are planted 0.55 LSB, 4.4 mV
+       past the limit.
+     - The ``latch_half_width`` entry runs offset at ff_hot (offset_mid
+       -13.27 mV, the least margin); the one-comparator entries run
+       thresholds at ff_hot, the cheapest of the three corners where
+       inl ties at 0.0079 LSB. ``tests/test_linearity.py`` keeps the
+       cases at ±0.51 and ±0.49 LSB.
+   * - B5
+     - medium
+     - Proving a simulator setting at flash level under both settings
+       costs 34 to 158 core-minutes a kit and goes stale at the next
+       layout change.
+     - The settings are one file, ``benches/settings/chosen.spice``,
+       against ``reference.spice``. CI proves them on the offset and
+       decision benches at tt and ff_cold; the flash-level proof is a
+       make target whose result the flash datasheet records.
+     - ``make settings-proof`` in every ``make test``, with
+       ``lisfa/checks/settings.py`` and ``tests/test_settings.py``;
+       ``make flash-proof`` and ``doc/flash_sky130.rst`` Section 7.
