@@ -16,12 +16,21 @@ ESTIMATE_INIT    ?=
 ESTIMATE_JOBS    ?= 1
 EXTRACTED        := $(foreach cell,comparator bias clock ladder,build/signoff/lisfa_sky130/netlists/lisfa_$(cell).spice)
 
+# Cores: on six or more, make test runs the sign-off run beside the
+# other checks, which take two
+CORES        := $(shell nproc)
+SMALL        := $(filter 1 2 3 4 5,$(CORES))
+TEST_JOBS    := $(if $(SMALL),1,2)
+LOCAL_JOBS   ?= $(if $(SMALL),$(CORES),2)
+SIGNOFF_JOBS ?= $(if $(SMALL),$(CORES),$(shell echo $$(($(CORES) - 2))))
+export SIGNOFF_JOBS
+
 # Own checks that fail now, each named in a row of signoff/pending, as
 # --listed-miss CHECK
 SIZING_MISSES := --listed-miss "full scale"
 LOADED_MISSES :=
 
-.PHONY: all venv build test pytest signoff sizing sizing-write loaded offset-mc check-rings check-ladder \
+.PHONY: all venv build test signed-off checked pytest signoff sizing sizing-write loaded offset-mc check-rings check-ladder \
         check-wiring bench-times fault-row settings-proof flash-proof flash-estimate tables bench-generate clean
 
 # ── build ─────────────────────────────────────────────────────
@@ -40,9 +49,19 @@ build: $(PY)
 
 # ── tests and sign-off ────────────────────────────────────────
 
-test: pytest sizing loaded signoff check-ladder check-wiring bench-times settings-proof
+test:
+	@$(MAKE) --no-print-directory -j$(TEST_JOBS) --output-sync=target signed-off checked
 	@echo "── signoff/pending ──"
 	@cat signoff/pending
+
+# The sign-off run and the checks that read its results
+signed-off: signoff
+	$(PY) -m lisfa.checks.ladder
+	$(PY) -m lisfa.checks.wiring
+	$(PY) -m lisfa.checks.benchtime
+
+# The checks that need no sign-off run
+checked: pytest sizing loaded settings-proof
 
 pytest: build
 	$(PY) -m pytest -q
@@ -50,17 +69,17 @@ pytest: build
 signoff: build
 	@for config in $(CONFIGS); do \
 	    echo "── signoff run $$config ──"; \
-	    PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config || exit 1; \
+	    PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config -j $(SIGNOFF_JOBS) || exit 1; \
 	done
 
 sizing: $(PY)
-	$(PY) -m lisfa.quantizer.sizing $(SIZING_MISSES)
+	$(PY) -m lisfa.quantizer.sizing --jobs $(LOCAL_JOBS) $(SIZING_MISSES)
 
 sizing-write: $(PY)
 	$(PY) -m lisfa.quantizer.sizing --write $(SIZING_MISSES)
 
 loaded: build
-	$(PY) -m lisfa.quantizer.loaded $(LOADED_MISSES)
+	$(PY) -m lisfa.quantizer.loaded --jobs $(LOCAL_JOBS) $(LOADED_MISSES)
 
 offset-mc: build
 	@for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
@@ -91,7 +110,8 @@ FLAGS   ?=
 
 fault-row:
 	@status=0; \
-	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(FLAGS) || status=$$?; \
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) $(BENCH) -j $(SIGNOFF_JOBS) --corner $(CORNER) $(FLAGS) \
+	    || status=$$?; \
 	$(PY) -m lisfa.checks.benchtime --summary build/signoff/$(basename $(notdir $(CONFIG))).sim.$(BENCH)/spec || status=1; \
 	exit $$status
 
@@ -110,7 +130,7 @@ settings-proof: build
 	@for setting in reference chosen; do \
 	    for bench in offset decision; do \
 	        samples=$$(test $$bench = offset && echo "--samples $(PROOF_SAMPLES)"); \
-	        PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) $$bench --corner $(PROOF_CORNERS) $$samples \
+	        PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) $$bench -j $(LOCAL_JOBS) --corner $(PROOF_CORNERS) $$samples \
 	            -D settings=$$setting --out build/settings/$$bench-$$setting > build/settings/$$bench-$$setting.log 2>&1 \
 	            || echo "settings: signoff sim $$bench under $$setting exited $$?; see build/settings/$$bench-$$setting.log"; \
 	    done; \

@@ -80,12 +80,13 @@ def judge(values):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="kickback and decision against the design targets")
     parser.add_argument("--folder", default=RUNS)
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice runs at once")
     parser.add_argument("--listed-miss", action="append", default=[], metavar="BENCH",
                         help="a bench that is known to miss its target and listed in signoff/pending")
     args = parser.parse_args(argv)
     try:
         jobs = {}
-        with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+        with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
             for corner in corners():
                 for bench, capacitance, names in CASES:
                     jobs[(bench, capacitance, corner["name"])] = pool.submit(one, bench, capacitance, names, corner,

@@ -514,6 +514,7 @@ def main(argv=None):
     parser.add_argument("--listed-miss", action="append", default=[], metavar="CHECK",
                         help="a check that is known to fail and listed in signoff/pending")
     parser.add_argument("--folder", default=RUNS)
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice runs at once")
     args = parser.parse_args(argv)
     kit = get_kit(KIT)
     try:
@@ -523,7 +524,7 @@ def main(argv=None):
             if committed != (units, counts):
                 raise SizingError(f"the committed map {maps.path(KIT)} differs from the sizing; run make sizing-write")
         corners = tables.read_corners()
-        with ThreadPoolExecutor(max_workers=min(len(corners), os.cpu_count() or 1)) as pool:
+        with ThreadPoolExecutor(max_workers=max(1, min(len(corners), args.jobs))) as pool:
             jobs = {corner.name: pool.submit(run_corner, corner, units, counts, kit, args.folder) for corner in corners}
             results = {name: job.result() for name, job in jobs.items()}
         findings = judge(results, corners, kit, units, counts, power_limit())
