@@ -230,10 +230,12 @@ def test_figures_of_a_run():
     assert figures.rejected == 20
 
 
-def test_load_from_process_time():
-    figures = estimate.parse(printout(), 3, 1.2e-7, cpu=45.0, wall=50.0)
-    assert figures.load == pytest.approx(15.0)
-    assert (figures.cpu, figures.wall) == (45.0, 50.0)
+def test_load_from_the_clock_of_ngspice():
+    """The process's CPU seconds are kept beside ngspice's own times and
+    never mixed with them: under load the analysis outlasts the CPU."""
+    figures = estimate.parse(printout(), 3, 1.2e-7, cpu=20.0, wall=50.0)
+    assert figures.load == pytest.approx(10.5)
+    assert (figures.cpu, figures.wall) == (20.0, 50.0)
 
 
 @pytest.mark.parametrize("text, message", [

@@ -298,7 +298,7 @@ def section(text, keys, start, end=None):
 
 @dataclass
 class Figures:
-    load:       float     # s before the analysis, CPU
+    load:       float     # s before the analysis, as ngspice clocks it
     op:         float     # s of the operating point
     op_steps:   int       # Newton iterations of the operating point
     transient:  float     # s of the transient
@@ -331,9 +331,10 @@ class Figures:
 
 
 def parse(text, cycles, stop, cpu=None, wall=None):
-    """Figures of one run from what ngspice printed. cpu is the CPU
-    seconds of the whole process, when known; the load is then what
-    the analysis leaves of it."""
+    """Figures of one run from what ngspice printed, and the CPU and
+    wall seconds of the whole process when known. ngspice's own times
+    run with the wall clock, so the load, operating point and cycles
+    are read from them alike and need a machine without other jobs."""
     before = section(text, BEFORE, LOADED, RAN)
     after = section(text, AFTER, RAN)
     finishes = FINISH.findall(text)
@@ -350,8 +351,7 @@ def parse(text, cycles, stop, cpu=None, wall=None):
     if iterations <= 0 or points <= 0 or after["Transient analysis time"] <= 0:
         raise EstimateError("the transient took no time points")
     analysis = after["Total analysis time (seconds)"]
-    load = (cpu - analysis) if cpu is not None else before["Total elapsed time (seconds)"]
-    return Figures(load=load,
+    return Figures(load=before["Total elapsed time (seconds)"],
                    op=max(analysis - after["Transient analysis time"], 0.0),
                    op_steps=int(after["Total iterations"]) - iterations,
                    transient=after["Transient analysis time"],
