@@ -592,8 +592,9 @@ limit by the amounts in the second table.
      - The bracket is checked where it can fail: an edge that never
        moved in seven halvings is tried once, and widened to full scale
        if it fails. Both edges having moved bracket the threshold.
-     - ``tests/test_thresholds.py``: thresholds ±4 and -1.2 LSB off are
-       widened and found, and one 0.995 LSB off holds its edge.
+     - ``tests/test_thresholds.py`` at commit 39bd7ec. The one-LSB
+       search has since given way to the seeded search of B2
+       (Section 9), which tries an edge only where it never moved.
 
 The one-comparator faults move comparator 5 up and comparator 11 down by
 an ideal 48.125 mV source (0.55 LSB) in series with its VINP input, in
