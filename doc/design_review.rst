@@ -567,9 +567,11 @@ limit by the amounts in the second table.
        method or tolerances tried; the thresholds run at ff_cold outlasted
        the 30-minute time-out beside seven other runs.
      - The thresholds and fft benches may run 60 minutes.
-     - Not explained yet; the runs tried, a larger gmin and a shunt on
-       every node among them, are in ``doc/flash_sky130.rst``
-       Section 7.3. KLU halved the fft run at ff_cold.
+     - About one time step in seventeen fails to converge at ff_cold,
+       in the clock and the comparator's EQUALIZEB path, and runs to
+       100 iterations before it is cut; the fast devices at -40 °C set
+       it, and no setting tried removed it (``doc/flash_sky130.rst``
+       Section 7.3). KLU halved the fft run at ff_cold.
    * - F3
      - medium
      - The fft record's phase of π/64 keeps every sample 5.8 mV or more
