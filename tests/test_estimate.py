@@ -200,7 +200,7 @@ def test_corners_missing_or_garbled(tmp_path):
     with pytest.raises(EstimateError, match="garbled.toml"):
         estimate.read_corners(tmp_path / "garbled.toml")
     (tmp_path / "short.toml").write_text('[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = 27\n')
-    with pytest.raises(EstimateError, match="corner tt has no 'vdd'"):
+    with pytest.raises(EstimateError, match="a corner lacks vdd"):
         estimate.read_corners(tmp_path / "short.toml")
 
 

@@ -10,17 +10,18 @@ import shutil
 import subprocess
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from lisfa.quantizer import harness
+from lisfa.errors import GeneratorError
+from lisfa.netlist import spice
+from lisfa.quantizer import harness, loaded, tables
 
 TOP       = "lisfa_flash4"
 SCHEMATIC = "build/spice/lisfa_flash4.spice"
 EXTRACTED = "build/signoff/lisfa_sky130/netlists"
-LIMITS    = "signoff/lisfa_sky130.limits.toml"
+LIMITS    = tables.LIMITS
 FOLDER    = "build/estimate"
 BENCHES   = ("thresholds", "fft", "kickback")
 CORNERS   = ("tt", "ff_cold")
@@ -65,27 +66,15 @@ class Subcircuit:
     lines: list = field(default_factory=list)
 
 
-def logical_lines(text):
-    """Lines with '+' continuations joined and comments dropped."""
-    joined = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not joined:
-                raise EstimateError(f"continuation with nothing to continue: {raw.strip()!r}")
-            joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(line)
-    return joined
-
-
 def subcircuits(text, source="netlist"):
     """{lower-case name: Subcircuit} of every .subckt in the text."""
     found = {}
     current = None
-    for line in logical_lines(text):
+    try:
+        lines = spice.logical_lines(text)
+    except GeneratorError as error:
+        raise EstimateError(f"{source}: {error}")
+    for line in lines:
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
@@ -367,25 +356,10 @@ def parse(text, cycles, stop, cpu=None, wall=None):
 
 def read_corners(path=LIMITS):
     """{name: corner} of the locked corners, as harness.assemble takes them."""
-    path = Path(path)
-    if not path.is_file():
-        raise EstimateError(f"no limits file {path}")
     try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise EstimateError(f"{path}: {error}")
-    corners = {}
-    for entry in data.get("corner", []):
-        try:
-            corner = {"process": entry["process"], "temp": entry["temp"], "vdd": entry["vdd"],
-                      "res": entry.get("res", "typical"), "cap": entry.get("cap", "typical")}
-            corner.update(entry["params"])
-        except KeyError as error:
-            raise EstimateError(f"{path}: corner {entry.get('name', '?')} has no {error}")
-        corners[entry["name"]] = corner
-    if not corners:
-        raise EstimateError(f"{path} defines no corner")
-    return corners
+        return {corner["name"]: corner for corner in loaded.corners(path)}
+    except tables.TableError as error:
+        raise EstimateError(str(error))
 
 
 def read_inputs(schematic=SCHEMATIC, extracted=EXTRACTED, top=TOP):
