@@ -27,11 +27,13 @@ export SIGNOFF_JOBS
 
 # Own checks that fail now, each named in a row of signoff/pending, as
 # --listed-miss CHECK
-SIZING_MISSES := --listed-miss "full scale"
-LOADED_MISSES :=
+SIZING_MISSES  := --listed-miss "full scale"
+LOADED_MISSES  :=
+HISTORY_MISSES := --listed-miss
 
 .PHONY: all venv build test signed-off checked pytest signoff sizing sizing-write loaded offset-mc check-rings check-ladder \
-        check-wiring bench-times fault-row settings-proof flash-proof flash-estimate tables bench-generate clean
+        check-wiring check-switching history-extracted bench-times fault-row settings-proof flash-proof flash-estimate \
+        tables bench-generate clean
 
 # ── build ─────────────────────────────────────────────────────
 
@@ -58,10 +60,11 @@ test:
 signed-off: signoff
 	$(PY) -m lisfa.checks.ladder
 	$(PY) -m lisfa.checks.wiring
+	$(PY) -m lisfa.checks.switching
 	$(PY) -m lisfa.checks.benchtime
 
 # The checks that need no sign-off run
-checked: pytest sizing loaded settings-proof
+checked: pytest sizing loaded settings-proof history-extracted
 
 pytest: build
 	$(PY) -m pytest -q
@@ -98,6 +101,9 @@ check-ladder: signoff
 check-wiring: signoff
 	$(PY) -m lisfa.checks.wiring
 
+check-switching: signoff
+	$(PY) -m lisfa.checks.switching
+
 bench-times: signoff
 	$(PY) -m lisfa.checks.benchtime
 
@@ -114,6 +120,17 @@ fault-row:
 	    || status=$$?; \
 	$(PY) -m lisfa.checks.benchtime --summary build/signoff/$(basename $(notdir $(CONFIG))).sim.$(BENCH)/spec || status=1; \
 	exit $$status
+
+# ── history on the extracted comparator ───────────────────────
+# The history bench at every corner on the extracted comparator, bias
+# and clock; no row of the specification reads it, so its shift is
+# judged by lisfa.checks.history against 0.3 mV.
+history-extracted: build
+	@PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) history -j $(LOCAL_JOBS) \
+	    --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out build/history > build/history.log 2>&1 \
+	    || { echo "history: signoff sim exited $$?; see build/history.log"; exit 1; }
+	$(PY) -m lisfa.checks.benchtime --summary build/history/spec
+	$(PY) -m lisfa.checks.history build/history/spec/history $(HISTORY_MISSES)
 
 # ── simulator settings ────────────────────────────────────────
 # Benches under benches/settings/reference.spice and chosen.spice, their

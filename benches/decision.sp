@@ -55,6 +55,8 @@ let value = v(bottom)
 set bottom = "$&value"
 let value = v(period)
 set period = "$&value"
+let value = 0.95n + $period + 2.5n
+set search_stop = "$&value"
 set worst      = 0
 set voided     = 0
 set transients = 0
@@ -102,14 +104,17 @@ foreach case 0 1
   set beyond       = 0
 
   * Threshold with a neutral history, to under 50 uV: each trial is a
-  * transient from a fresh operating point at the input under test,
-  * and the StrongARM's XP - XN at 3.5 ns, 2.5 ns after the rising CLK
-  * edge, is the spread, whose sign is the decision. The spread nears
-  * the supply as a tanh does, so atanh(spread / VDD), the level, is
-  * close to linear in the input over several millivolts.
+  * transient of two cycles at the input under test, and the
+  * StrongARM's XP - XN 2.5 ns after the second rising CLK edge is the
+  * spread, whose sign is the decision. The spread nears the supply as
+  * a tanh does, so atanh(spread / VDD), the level, is close to linear
+  * in the input over several millivolts. A trial from an operating
+  * point alone, with no cycle before it, put the threshold of the
+  * extracted comparator 1.7 mV above the clocked one at tt, since the
+  * clocked preamplifier decides at another output common mode.
   while $found = 0
     alter vdiff dc = $trial
-    tran 50p 3.5n 0 50p
+    tran 50p $search_stop 0 25p
     let value = v(xdut.xp)[length(time) - 1] - v(xdut.xn)[length(time) - 1]
     set spread = "$&value"
     destroy all
@@ -231,6 +236,8 @@ foreach case 0 1
     set threshold = "$&value"
     let value = $threshold - $ideal
     set mid_shift = "$&value"
+    let value = $mid_shift * 1000
+    echo "decision: case $case threshold $&value mV from the ideal in $trials transients"
   end
 
   * 1 mV beyond the threshold, after an opposite full-scale decision;

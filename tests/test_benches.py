@@ -167,6 +167,18 @@ def test_decision_reads_a_known_delay(tmp_path, delay):
     assert 6 <= transients(output, "decision") <= 84
 
 
+def test_decision_takes_the_clocked_threshold(tmp_path):
+    # The comparator gains a 1.7 mV offset once it has run one cycle, as
+    # the extracted one did; a threshold from an operating point alone
+    # would leave the 1 mV decision below it wrong.
+    cells = behavioural(0.5e-9).replace("- v(refp) + v(refn)) > 0",
+                                        "- v(refp) + v(refn) - 1.7m * (time > 21n ? 1 : 0)) > 0")
+    figures, output = run("benches/decision.sp", cells, tmp_path, models=False)
+    assert figures["decision_ns"] == pytest.approx(0.5, rel=0.02)
+    found = [float(value) for value in re.findall(r"threshold (\S+) mV from the ideal", output)]
+    assert found == [pytest.approx(1.7, abs=0.05)] * 2
+
+
 def test_wrong_decision_voids(tmp_path):
     figures, output = run("benches/decision.sp", behavioural(0.5e-9, inverted=True), tmp_path, models=False)
     assert "decision_ns" not in figures

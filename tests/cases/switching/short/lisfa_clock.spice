@@ -1,0 +1,6 @@
+* lisfa_clock   written for test_switching.py
+.subckt lisfa_clock CLK LATCH ISOLATE EQUALIZEB VDD VSS
+Cw1 CLK VSS 3e-15
+Cw2 k1 LATCH 2e-15
+Cw3 VDD VSS 50e-15
+.ends lisfa_clock
