@@ -7,7 +7,8 @@ import pytest
 
 from lisfa.errors import GeneratorError
 from lisfa.layout import blocks
-from lisfa.layout.blocks import Band, Block, Resistors, Track
+from lisfa.layout.blocks import Band, Block, Place, Resistors, Track
+from lisfa.layout.geometry import Painter, nm
 from lisfa.netlist.circuit import Circuit
 
 
@@ -134,6 +135,17 @@ def texts(layout, cell, layer):
     return {shape.text_string for shape in cell.shapes(index).each() if shape.is_text()}
 
 
+def pinned(layout, cell, layers, metal):
+    """Names of the pin shapes of one metal, each by the text in it."""
+    names = [(shape.text_string, shape.text_trans.disp.to_p())
+             for shape in cell.shapes(layout.find_layer(*layers[f"{metal}_txt"])).each() if shape.is_text()]
+    found = []
+    for shape in cell.shapes(layout.find_layer(*layers[f"{metal}_pin"])).each():
+        inside = [name for name, point in names if shape.bbox().contains(point)]
+        found.append(inside[0] if len(inside) == 1 else None)
+    return found
+
+
 def test_ports_pinned_and_probes_named_on_metal_3(comparator_layout):
     layout, cell, kit, _, comparator = comparator_layout
     layers = kit.read_layer_map()
@@ -198,3 +210,63 @@ def test_only_through_nets_reach_the_edges(comparator_layout):
             continue
         for x, low, high, *_ in pieces:
             assert box.bottom < low and high < box.top, net
+
+
+# ── places ────────────────────────────────────────────────────
+
+def place_case(sky130, places, left=(), pairs=(), noisy=(), quiet=()):
+    """A pair of devices drawn with places; its layout, cell and trunks."""
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("lisfa_case")
+    painter = Painter(cell, sky130.read_layer_map())
+    circuit = Circuit("lisfa_case", ["A", "B", "G", "H", "VSS"])
+    circuit.add("left", "unit", "A", "G", "S", "VSS", count=2)
+    circuit.add("right", "unit", "B", "H", "S", "VSS", count=2)
+    plan = [Band("p+", "VSS", ((Block("pair", ("dummy left right right left dummy",)),),))]
+    trunks = blocks.draw(painter, sky130, {"unit": sky130.DEVICE_MAP["test_pair_nmos"]}, circuit, plan,
+                         ["A", "B", "VSS"], pairs=pairs, noisy=noisy, places=places, left=left, quiet=quiet)
+    return layout, cell, trunks
+
+
+def test_places_hold_their_trunks(sky130):
+    places = [Place("A", 5.0), Place("B", 5.7), Place("LATCH", 7.0, "feed"), Place("G", 3.0, "local")]
+    layout, cell, trunks = place_case(sky130, places, left=["G"])
+    box = cell.bbox()
+    assert trunks["A"][0][:3] == (box.left + 5000, box.bottom, box.top)
+    assert trunks["B"][0][:3] == (box.left + 5700, box.bottom, box.top)
+    assert trunks["LATCH"] == [(box.left + 7000, box.bottom, box.top, [], "main")]
+    x, low, high, group, _ = trunks["G"][0]
+    assert x == box.left + 3000 and box.bottom < low and high < box.top and group
+    layers = sky130.read_layer_map()
+    assert sorted(name for name in pinned(layout, cell, layers, "met3") if name) == ["A", "B", "H", "LATCH", "VSS"]
+    assert pinned(layout, cell, layers, "met4") == ["G"]
+    stub = next(cell.shapes(layout.find_layer(*layers["met4_pin"])).each()).bbox()
+    assert stub.left == box.left and stub.right == box.left + 3000 + nm(blocks.TRUNK_WIDTH) // 2
+
+
+def test_quiet_net_keeps_a_place_from_a_noisy_one(sky130):
+    *_, trunks = place_case(sky130, [Place("A", 2.0)], noisy=["G", "H"], quiet=["A"])
+    for net in ("G", "H"):
+        assert abs(trunks[net][0][0] - trunks["A"][0][0]) >= 2 * nm(blocks.TRUNK_PITCH), net
+
+
+@pytest.mark.parametrize("places, options, words", [
+    ([Place("A", 20.0)], {}, "lies outside the cell"),
+    ([Place("S", 5.0)], {}, "names no port"),
+    ([Place("Q", 5.0, "local")], {}, "names no net with tracks"),
+    ([Place("G", 0.5, "local")], {}, "reaches none of its tracks"),
+    ([Place("A", 5.0, "feed")], {}, "names a net of the cell"),
+    ([Place("A", 5.0, "other")], {}, "of no kind"),
+    ([Place("A", 5.0), Place("B", 5.695)], {}, "within a pitch of another"),
+    ([Place("A", 5.0)], {"pairs": [("A", "B")]}, "have a place and their partners none"),
+    ([], {"left": ["Q"]}, "has no trunk to bring out"),
+])
+def test_places_refused(sky130, places, options, words):
+    with pytest.raises(GeneratorError, match=words):
+        place_case(sky130, places, **options)
+
+
+def test_places_a_pitch_apart(sky130):
+    *_, trunks = place_case(sky130, [Place("A", 5.0), Place("B", 5.7)])
+    assert trunks["B"][0][0] - trunks["A"][0][0] == nm(blocks.TRUNK_PITCH)

@@ -40,6 +40,8 @@ LAYER_NAMES = {
     "met3_txt": "met3.label",
     "via3":     "via3.drawing",
     "met4":     "met4.drawing",
+    "met4_pin": "met4.pin",
+    "met4_txt": "met4.label",
     "lvtn":     "lvtn.drawing",
 }
 

@@ -69,6 +69,13 @@ class Track:
     sides: str = "both"  # which way the track may reach beyond the block
 
 
+@dataclass(frozen=True)
+class Place:
+    net:  str            # the cell's name of the net
+    x:    float          # trunk centre from the cell's left edge, um
+    kind: str = "through"   # through, local (its tracks only) or feed (a bare pinned trunk)
+
+
 @dataclass
 class Drawn:
     extent: kdb.Box
@@ -418,12 +425,14 @@ def needs_contact(plan, circuit, ports):
     return {net for net, count in uses.items() if count > 1 or net in ports}
 
 
-def draw(painter, kit, device_map, circuit, plan, through, probes=(), right=(), pairs=(), noisy=(), shielded=()):
+def draw(painter, kit, device_map, circuit, plan, through, probes=(), right=(), pairs=(), noisy=(), shielded=(),
+         places=(), left=(), quiet=()):
     """The cell: bands bottom up, each a ring around tiers of blocks
     side by side; every net with more than one track gets a met3 trunk
-    with a via2 on each. Nets in through run the cell's full height, and those
-    in right take the rightmost place they can; ports are pinned on
-    their trunks and probes labelled."""
+    with a via2 on each. Nets in through run the cell's full height,
+    those in places stand at a fixed x, and those in right take the
+    rightmost place they can; ports are pinned on their trunks, those
+    in left on a met4 stub out to the left edge, and probes labelled."""
     count_fingers(plan, circuit)
     devices = {device.name: device for device in circuit.devices}
     ports = set(circuit.ports)
@@ -491,7 +500,8 @@ def draw(painter, kit, device_map, circuit, plan, through, probes=(), right=(), 
         y = ring.outer.top + band_gap + clear + nm(kit.RING_WIDTH) + nm(kit.RING_PITCH)
     painter.cell.flatten(-1, True)
     return join(painter, kit, tracks, rings, ports, set(through), set(probes), set(right), pairs, set(noisy),
-                {net for pair in pairs for net in pair if pair in shielded or pair[::-1] in shielded})
+                {net for pair in pairs for net in pair if pair in shielded or pair[::-1] in shielded},
+                places, list(left), set(quiet))
 
 
 def block_unit(block, rows, devices, device_map):
@@ -510,13 +520,16 @@ def block_unit(block, rows, devices, device_map):
     return found.pop()
 
 
-def join(painter, kit, tracks, rings, ports, through, probes, right, pairs=(), noisy=(), shielded=()):
+def join(painter, kit, tracks, rings, ports, through, probes, right, pairs=(), noisy=(), shielded=(), places=(),
+         left=(), quiet=()):
     """met3 trunks over the tracks of each net with a via2 on each, in as
     few pieces as the tracks allow; met4 bridges join the pieces of a
     signal, the rings those of a supply. The main pieces of each pair
     run side by side, and a noisy net keeps a free place between its
-    trunk and any net of a pair; a shielded pair gets a supply trunk in
-    the place on either side, tied to a ring that it crosses."""
+    trunk and any net of a pair or any quiet net; a shielded pair gets
+    a supply trunk in the place on either side, tied to a ring that it
+    crosses. Each place holds a main piece of its net at a fixed x from
+    the cell's left edge, with the tracks that it reaches."""
     rules = kit.RULES
     margin = nm(TRUNK_MARGIN)
     extent = painter.cell.bbox()
@@ -536,13 +549,14 @@ def join(painter, kit, tracks, rings, ports, through, probes, right, pairs=(), n
     placed = []    # (x, low, high, net) of every trunk piece
     pitch = nm(TRUNK_PITCH)
     paired = {net: partner for pair in pairs for net, partner in (pair, pair[::-1])}
+    sensitive = set(paired) | set(quiet)
 
     def free(x, low, high, net):
         for other, other_low, other_high, other_net in placed:
             if high + pitch <= other_low or low - pitch >= other_high:
                 continue
             apart = pitch
-            if (net in noisy and other_net in paired) or (net in paired and other_net in noisy):
+            if (net in noisy and other_net in sensitive) or (net in sensitive and other_net in noisy):
                 apart = 2 * pitch
             if abs(x - other) < apart:
                 return False
@@ -561,15 +575,67 @@ def join(painter, kit, tracks, rings, ports, through, probes, right, pairs=(), n
             found.append((guard_x, low, high, tied[0].net))
         return found
 
+    # Places first: a through or feed trunk runs the full height at its
+    # x, a local one spans the tracks that it reaches; a net may have
+    # more than one place.
+    trunks = {}
+    fixed = {}
+    pinned = {}
+    kinds = ("through", "local", "feed")
+    for place in places:
+        x = extent.left + nm(place.x)
+        if place.kind not in kinds:
+            raise GeneratorError(f"the place of {place.net} is of no kind {place.kind!r}")
+        if not extent.left < x < extent.right:
+            raise GeneratorError(f"the place of {place.net} at {place.x:.3f} um lies outside the cell")
+        if place.kind == "through" and place.net not in ports:
+            raise GeneratorError(f"the through place of {place.net} names no port of the cell")
+        if place.kind == "local" and place.net not in by_net:
+            raise GeneratorError(f"the local place of {place.net} names no net with tracks")
+        if place.kind == "feed" and (place.net in by_net or place.net in ports):
+            raise GeneratorError(f"the {place.kind} place of {place.net} names a net of the cell")
+        low, high = extent.bottom, extent.top
+        if place.kind == "local":
+            ys = [track.y for track in by_net[place.net] if track.low + margin <= x <= track.high - margin]
+            if not ys:
+                raise GeneratorError(f"the local place of {place.net} at {place.x:.3f} um reaches none of its tracks")
+            reach_y = nm(BRIDGE_REACH) if len(ys) < len(by_net[place.net]) else 0
+            low, high = max(min(ys) - reach_y, inside.bottom), min(max(ys) + reach_y, inside.top)
+            if high - low < nm(TRUNK_LENGTH):
+                middle = (low + high) // 2
+                low, high = middle - nm(TRUNK_LENGTH) // 2, middle + nm(TRUNK_LENGTH) // 2
+        if not free(x, low, high, place.net):
+            raise GeneratorError(f"the place of {place.net} at {place.x:.3f} um is within a pitch of another")
+        placed.append((x, low, high, place.net))
+        if place.kind == "local":
+            fixed.setdefault(place.net, []).insert(0, (x, low, high))
+        if place.kind == "through":
+            fixed.setdefault(place.net, []).append((x, low, high))
+        if place.kind == "feed":
+            trunks.setdefault(place.net, []).append((x, low, high, [], "main"))
+        if place.kind in ("through", "feed"):
+            pinned.setdefault(place.net, []).append(x)
+    halves = sorted(net for net in fixed if net in paired and paired[net] not in fixed)
+    if halves:
+        raise GeneratorError(f"{', '.join(halves)} have a place and their partners none")
+
     # Each net's main piece reaches all of its tracks, or the full
     # height; the other pieces reach their own tracks and a bridge to
-    # the main piece, or for a supply the ring around them.
+    # the main piece, or for a supply the ring around them. A net with
+    # places has its main pieces there, each with the tracks that it
+    # reaches and no earlier one took, the local ones first.
     needs = []
     for net in wanted:
         ys = [track.y for track in by_net[net]]
         full = net in through or net in supplies
-        groups = sorted(cover(by_net[net], margin), key=len, reverse=True)
-        for number, group in enumerate(groups):
+        rest = list(by_net[net])
+        for x, low, high in fixed.get(net, []):
+            reached = [track for track in rest if track.low + margin <= x <= track.high - margin
+                       and low <= track.y <= high]
+            rest = [track for track in rest if track not in reached]
+            trunks.setdefault(net, []).append((x, low, high, reached, "main"))
+        groups = sorted(cover(rest, margin), key=len, reverse=True)
+        for number, group in enumerate(groups, 1 if net in fixed else 0):
             group_ys = [track.y for track in group]
             around = [[ring for ring in rings if ring.net == net and ring.centre.bottom < y < ring.centre.top]
                       for y in group_ys]
@@ -580,8 +646,8 @@ def join(painter, kit, tracks, rings, ports, through, probes, right, pairs=(), n
                 low = max(min(ys) - (nm(BRIDGE_REACH) if len(groups) > 1 else 0), inside.bottom)
                 high = min(max(ys) + (nm(BRIDGE_REACH) if len(groups) > 1 else 0), inside.top)
             elif net in supplies and all(around):
-                low = min(inside[0].centre.bottom for inside in around) - nm(PATCH)
-                high = max(inside[0].centre.top for inside in around) + nm(PATCH)
+                low = max(min(ring[0].centre.bottom for ring in around) - nm(PATCH), inside.bottom)
+                high = min(max(ring[0].centre.top for ring in around) + nm(PATCH), inside.top)
             else:
                 reach_y = nm(BRIDGE_REACH)
                 low = max(min(group_ys) - reach_y, inside.bottom)
@@ -591,11 +657,10 @@ def join(painter, kit, tracks, rings, ports, through, probes, right, pairs=(), n
                 middle = (low + high) // 2
                 low, high = middle - nm(TRUNK_LENGTH) // 2, middle + nm(TRUNK_LENGTH) // 2
             needs.append((net, group, window(group, margin), low, high, bridged))
-    needs.sort(key=lambda need: need[2][1] - need[2][0])
 
     # narrowest window first, at the place that the others want least;
     # a pair's main pieces together, at the narrower one's turn
-    trunks = {}
+    needs.sort(key=lambda need: need[2][1] - need[2][0])
     mains = {need[0]: need for need in needs if need[5] == "main"}
     done = set()
     for number, need in enumerate(needs):
@@ -610,22 +675,22 @@ def join(painter, kit, tracks, rings, ports, through, probes, right, pairs=(), n
         for x in range(snap(low_x + 4), high_x + 1, 20):
             if not free(x, low, high, net):
                 continue
-            places, guards = [None], []
+            beside, guards = [None], []
             if mate:
                 placed.append((x, low, high, net))
-                places = [side for side in (x + pitch, x - pitch)
+                beside = [side for side in (x + pitch, x - pitch)
                           if mate[2][0] <= side <= mate[2][1] and free(side, mate[3], mate[4], partner)]
-                if places and net in shielded:
-                    guards = shields(x, places[0], min(low, mate[3]), max(high, mate[4]))
+                if beside and net in shielded:
+                    guards = shields(x, beside[0], min(low, mate[3]), max(high, mate[4]))
                     if guards is None:
-                        places = []
+                        beside = []
                 placed.pop()
-                if not places:
+                if not beside:
                     continue
-            demand = sum(1 for (left, right_x), _, _ in later if left - pitch < x < right_x + pitch)
+            demand = sum(1 for (left_x, right_x), _, _ in later if left_x - pitch < x < right_x + pitch)
             edge = -x if net in right else x
             if best is None or (demand, edge) < best[0]:
-                best = ((demand, edge), x, places[0], guards)
+                best = ((demand, edge), x, beside[0], guards)
         if best is None:
             raise GeneratorError(f"no room for a trunk of {net}{' beside ' + partner if mate else ''} between "
                                  f"{low_x / 1000:.2f} and {high_x / 1000:.2f} um")
@@ -640,7 +705,8 @@ def join(painter, kit, tracks, rings, ports, through, probes, right, pairs=(), n
             placed.append((guard_x, guard_low, guard_high, supply))
             trunks.setdefault(supply, []).append((guard_x, guard_low, guard_high, [], "shield"))
 
-    # met3 pieces, via2 on the tracks, and the supplies' ring joints
+    # met3 pieces, via2 on the tracks, and the supplies' ring joints;
+    # a trunk with a place is pinned over its full height
     via2, via3, via = nm(rules["via2_size"]), nm(rules["via3_size"]), nm(rules["via_size"])
     trunk_width = nm(TRUNK_WIDTH)
     for net, pieces in trunks.items():
@@ -661,7 +727,13 @@ def join(painter, kit, tracks, rings, ports, through, probes, right, pairs=(), n
                 painter.box("via2", rect(x, ring_y, via2, via2))
         x, low, high, *_ = next((piece for piece in pieces if piece[4] == "main"), pieces[0])
         label = kdb.Box(x - trunk_width // 2, high - trunk_width, x + trunk_width // 2, high)
-        if net in ports:
+        if net in left:
+            continue
+        if net in pinned:
+            for x in pinned[net]:
+                painter.label("met3", kdb.Box(x - trunk_width // 2, extent.bottom, x + trunk_width // 2, extent.top),
+                              net)
+        elif net in ports:
             painter.label("met3", label, net)
         elif net in probes:
             painter.text("met3", label, net)
@@ -669,24 +741,44 @@ def join(painter, kit, tracks, rings, ports, through, probes, right, pairs=(), n
     # met4 bridges from the main piece of a signal to each other piece
     bridges = []   # (y, left, right)
     clearance = nm(TRUNK_WIDTH) + nm(rules["met4_spacing"])
+
+    def open_row(c, left_x, right_x):
+        return all(abs(c - other) >= clearance or right_x + clearance <= other_left or left_x - clearance >= other_right
+                   for other, other_left, other_right in bridges)
+
     for net, pieces in trunks.items():
         main = next(piece for piece in pieces if piece[4] == "main")
         for x, low, high, group, kind in pieces:
             if kind != "bridge":
                 continue
-            left, right_end = min(x, main[0]) - trunk_width // 2, max(x, main[0]) + trunk_width // 2
+            left_x, right_end = min(x, main[0]) - trunk_width // 2, max(x, main[0]) + trunk_width // 2
             top = min(high, main[2]) - trunk_width
             bottom = max(low, main[1]) + trunk_width
-            y = next((c for c in range(bottom, top, 10)
-                      if all(abs(c - other) >= clearance or right_end + clearance <= other_left
-                             or left - clearance >= other_right for other, other_left, other_right in bridges)),
-                     None)
+            y = next((c for c in range(bottom, top, 10) if open_row(c, left_x, right_end)), None)
             if y is None:
                 raise GeneratorError(f"no room for a met4 bridge of {net}")
-            bridges.append((y, left, right_end))
-            painter.box("met4", kdb.Box(left, y - trunk_width // 2, right_end, y + trunk_width // 2))
+            bridges.append((y, left_x, right_end))
+            painter.box("met4", kdb.Box(left_x, y - trunk_width // 2, right_end, y + trunk_width // 2))
             painter.box("via3", rect(x, y, via3, via3))
             painter.box("via3", rect(main[0], y, via3, via3))
+
+    # met4 stubs from the left nets' main pieces out to the left edge,
+    # pinned there, each as near the middle of its piece as room allows
+    for net in left:
+        if net not in trunks:
+            raise GeneratorError(f"{net} has no trunk to bring out to the left edge")
+        x, low, high, *_ = next(piece for piece in trunks[net] if piece[4] == "main")
+        middle = (low + high) // 2
+        room = range(0, (high - low) // 2 - trunk_width, 10)
+        y = next((c for step in room for c in (middle - step, middle + step)
+                  if open_row(c, extent.left, x + trunk_width // 2)), None)
+        if y is None:
+            raise GeneratorError(f"no room for a met4 stub of {net} to the left edge")
+        bridges.append((y, extent.left, x + trunk_width // 2))
+        stub = kdb.Box(extent.left, y - trunk_width // 2, x + trunk_width // 2, y + trunk_width // 2)
+        painter.box("met4", stub)
+        painter.box("via3", rect(x, y, via3, via3))
+        painter.label("met4", stub, net)
 
     unlabelled = [net for net in probes if net not in trunks]
     if unlabelled:
