@@ -10,6 +10,7 @@ from lisfa.layout import blocks
 from lisfa.layout.blocks import Band, Block, Place, Resistors, Track
 from lisfa.layout.geometry import Painter, nm
 from lisfa.netlist.circuit import Circuit
+from lisfa.quantizer import column
 
 
 def small_circuit():
@@ -149,9 +150,28 @@ def pinned(layout, cell, layers, metal):
 def test_ports_pinned_and_probes_named_on_metal_3(comparator_layout):
     layout, cell, kit, _, comparator = comparator_layout
     layers = kit.read_layer_map()
-    assert texts(layout, cell, layers["met3_txt"]) == set(comparator.PORTS) | set(comparator.PROBES)
-    pins = layout.find_layer(*layers["met3_pin"])
-    assert sum(1 for _ in cell.shapes(pins).each()) == len(comparator.PORTS)
+    inner = set(comparator.PORTS) - set(comparator.LEFT)
+    assert texts(layout, cell, layers["met3_txt"]) == inner | set(comparator.PROBES)
+    found = pinned(layout, cell, layers, "met3")
+    assert set(found) == inner
+    supplies = sum(1 for net, *_ in column.TRUNKS if net in ("VDD", "VSS"))
+    assert len(found) == len(inner - {"VDD", "VSS"}) + supplies
+
+
+def test_taps_pinned_on_metal_4_at_the_left_edge(comparator_layout):
+    layout, cell, kit, _, comparator = comparator_layout
+    layers = kit.read_layer_map()
+    assert sorted(pinned(layout, cell, layers, "met4")) == sorted(comparator.LEFT)
+    for shape in cell.shapes(layout.find_layer(*layers["met4_pin"])).each():
+        assert shape.bbox().left == cell.bbox().left
+
+
+def test_column_trunks_at_their_places(comparator_layout):
+    layout, cell, kit, trunks, comparator = comparator_layout
+    box = cell.bbox()
+    for net, x, _ in column.TRUNKS:
+        name = column.NAMES["comparator"].get(net, net)
+        assert (box.left + nm(x), box.bottom, box.top) in {piece[:3] for piece in trunks[name]}, net
 
 
 def test_through_nets_span_the_cell(comparator_layout):
@@ -270,3 +290,19 @@ def test_places_refused(sky130, places, options, words):
 def test_places_a_pitch_apart(sky130):
     *_, trunks = place_case(sky130, [Place("A", 5.0), Place("B", 5.7)])
     assert trunks["B"][0][0] - trunks["A"][0][0] == nm(blocks.TRUNK_PITCH)
+
+
+@pytest.mark.parametrize("name", ["lisfa_bias", "lisfa_clock"])
+def test_only_through_nets_reach_the_edges_of_the_column_blocks(name):
+    from lisfa import build
+    from lisfa.quantizer import bias, clock
+    through = {"lisfa_bias": bias.THROUGH, "lisfa_clock": clock.THROUGH}[name]
+    fed = {net for net, _, fed in column.TRUNKS if fed}
+    painter, trunks = build.quantizer_layout("sky130", name)
+    box = painter.cell.bbox()
+    for net, pieces in trunks.items():
+        for x, low, high, *_ in pieces:
+            if (low, high) == (box.bottom, box.top):
+                assert net in through or net in fed, net
+            else:
+                assert box.bottom < low and high < box.top, net

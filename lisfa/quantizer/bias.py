@@ -5,6 +5,7 @@
 from lisfa.layout import blocks
 from lisfa.layout.blocks import Band, Block, Resistors
 from lisfa.netlist.circuit import Circuit
+from lisfa.quantizer import column
 from lisfa.quantizer.comparator import check_counts, parallel, series
 
 # IBIAS is sunk by a diode of tail units, so it is also VBN. A mirror
@@ -45,15 +46,16 @@ def netlist(name, counts):
 
 
 # ── floorplan ─────────────────────────────────────────────────
-# The divider string, the tail-unit diode with its mirror, and the
-# VCMO capacitor share one p+ ring; the load diode sits in the n-well
-# above. The diode's single units stand at the diffusion's ends.
+# The tail-unit diode with its mirror, the divider string and the VCMO
+# capacitor share one p+ ring; the load diode sits in the n-well above.
+# The mirror stands at the left, under the column places of IBIAS and
+# VBP. The diode's single units stand at the diffusion's ends.
 FLOORPLAN = [
     Band("p+", "VSS", ((
-        Resistors("divider", tuple([f"divider_top_{k}" for k in range(6)]
-                                   + [f"divider_bottom_{k}" for k in range(13)]), fold=19),
         Block("mirror", ("dummy bias_mirror bias_diode bias_diode bias_mirror bias_mirror "
                          "bias_diode bias_diode bias_diode dummy",)),
+        Resistors("divider", tuple([f"divider_top_{k}" for k in range(6)]
+                                   + [f"divider_bottom_{k}" for k in range(13)]), fold=19),
         Block("capacitor", ("vcmo_cap",)),
     ),)),
     Band("n+", "VDD", ((
@@ -63,6 +65,12 @@ FLOORPLAN = [
 
 THROUGH = ["IBIAS", "VBP", "VCMO", "VDD", "VSS"]
 
+# The clocks of the comparators run through on bare trunks, a place
+# apart from the bias nets.
+NOISY = ["LATCH", "ISOLATE", "EQUALIZEB"]
+QUIET = ["IBIAS", "VBP", "VCMO"]
+
 
 def layout(painter, kit, device_map, counts, name="lisfa_bias"):
-    return blocks.draw(painter, kit, device_map, netlist(name, counts), FLOORPLAN, THROUGH)
+    return blocks.draw(painter, kit, device_map, netlist(name, counts), FLOORPLAN, THROUGH, noisy=NOISY,
+                       places=column.places("bias", PORTS), quiet=QUIET)

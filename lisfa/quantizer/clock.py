@@ -5,6 +5,7 @@
 from lisfa.layout import blocks
 from lisfa.layout.blocks import Band, Block, Resistors
 from lisfa.netlist.circuit import Circuit
+from lisfa.quantizer import column
 from lisfa.quantizer.comparator import series
 
 PORTS = ["CLK", "LATCH", "ISOLATE", "EQUALIZEB", "VDD", "VSS"]
@@ -74,38 +75,45 @@ def netlist(name):
 # ── floorplan ─────────────────────────────────────────────────
 # One p+ ring holds the RC resistor with the long-channel NMOS beside
 # it, and above them the logic NMOS; the n+ ring holds the PMOS. Each
-# NMOS block sits under the PMOS block of the same gates, left to
-# right the delay inverter, the phase gates, the latch driver and the
-# chain, so that one trunk reaches the tracks of a net in both rings.
-# Each row lists one finger per device unit; | starts a new diffusion.
+# NMOS block sits under the PMOS block of the same gates, left to right
+# the isolation gate, the equalising gate, the latch driver, the chain
+# and the delay inverter, so that one trunk reaches the tracks of a net
+# in both rings and the phases meet their column places. Each row lists
+# one finger per device unit; | starts a new diffusion.
 FLOORPLAN = [
     Band("p+", "VSS", (
-        (Block("delay_n", ("delay_1_n",)),
-         Resistors("delay", ("delay_0",), fold=1)),
-        (Block("delay_cap", ("delay_cap",)),
+        (Resistors("delay", ("delay_0",), fold=1),
+         Block("delay_n", ("delay_1_n",))),
+        (Block("isolate_n", ("stage_11_n isolate_nb isolate_na isolate_na isolate_nb "
+                             "isolate_nb isolate_na isolate_na isolate_nb",)),
          Block("equalize_n", ("delay_2_n equalize_nb equalize_na equalize_na equalize_nb "
                               "equalize_nb equalize_na equalize_na equalize_nb",)),
-         Block("isolate_n", ("stage_11_n isolate_nb isolate_na isolate_na isolate_nb "
-                             "isolate_nb isolate_na isolate_na isolate_nb",)),
          Block("latch_n", ("stage_6_n stage_7_n stage_7_n " + "latch_n " * 8 + "| stage_9_n stage_10_n",)),
-         Block("chain_n", ("stage_2_n stage_1_n stage_1_n stage_1_n | stage_3_n stage_4_n | stage_5_n",))),
+         Block("chain_n", ("stage_2_n stage_1_n stage_1_n stage_1_n | stage_3_n stage_4_n | stage_5_n",)),
+         Block("delay_cap", ("delay_cap",))),
     )),
     Band("n+", "VDD", (
-        (Block("delay_p", ("delay_1_p",)),
-         Block("phase_p", ("delay_2_p delay_2_p equalize_pa equalize_pb equalize_pb equalize_pa "
-                           "equalize_pa equalize_pb equalize_pb equalize_pa isolate_pa isolate_pb "
-                           "isolate_pb isolate_pa isolate_pa isolate_pb isolate_pb isolate_pa "
-                           "stage_11_p stage_11_p",)),
+        (Block("isolate_p", ("stage_11_p stage_11_p isolate_pa isolate_pb isolate_pb isolate_pa "
+                             "isolate_pa isolate_pb isolate_pb isolate_pa",)),
+         Block("equalize_p", ("delay_2_p delay_2_p equalize_pa equalize_pb equalize_pb equalize_pa "
+                              "equalize_pa equalize_pb equalize_pb equalize_pa",)),
          Block("latch_p", ("stage_6_p stage_6_p " + "stage_7_p " * 4 + "latch_p " * 16
                            + "stage_9_p stage_9_p stage_10_p stage_10_p",)),
          Block("chain_p", ("stage_1_p " * 6 + "stage_2_p stage_2_p stage_3_p stage_3_p "
-                           "stage_4_p stage_4_p stage_5_p stage_5_p",))),
+                           "stage_4_p stage_4_p stage_5_p stage_5_p",)),
+         Block("delay_p", ("delay_1_p",))),
     )),
 ]
 
 # Nets that run the full height, so that the clock abuts a column
 THROUGH = ["CLK", "LATCH", "ISOLATE", "EQUALIZEB", "VDD", "VSS"]
 
+# The bias nets of the comparators run through on bare trunks, a place
+# apart from every net that switches here.
+NOISY = ["CLK", "LATCH", "ISOLATE", "EQUALIZEB", "IX", "EX", "DA", "DB", "DS"] + [f"K{k}" for k in (1, 2, 3, 4, 5, 6, 7, 9, 10, 11)]
+QUIET = ["VBN", "VBP", "VCMO"]
+
 
 def layout(painter, kit, device_map, counts, name="lisfa_clock"):
-    return blocks.draw(painter, kit, device_map, netlist(name), FLOORPLAN, THROUGH)
+    return blocks.draw(painter, kit, device_map, netlist(name), FLOORPLAN, THROUGH, noisy=NOISY,
+                       places=column.places("clock", PORTS), quiet=QUIET)

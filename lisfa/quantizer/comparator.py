@@ -6,6 +6,7 @@ from lisfa.errors import GeneratorError
 from lisfa.layout import blocks
 from lisfa.layout.blocks import Band, Block, Resistors
 from lisfa.netlist.circuit import Circuit
+from lisfa.quantizer import column
 
 PORTS = ["VINP", "VINN", "REFP", "REFN", "CLK", "ISOLATE", "EQUALIZEB", "VBN", "VBP", "VCMO", "OUT", "OUTB",
          "VDD", "VSS"]
@@ -200,10 +201,13 @@ FLOORPLAN = [
     )),
 ]
 
-# Nets that run the full height, so that comparators abut in a column
+# Nets that run the full height, so that comparators abut in a column,
+# at their places in the column; the taps come out to the left edge,
+# which faces the ladder
 THROUGH = ["VINP", "VINN", "CLK", "ISOLATE", "EQUALIZEB", "VBN", "VBP", "VCMO", "VDD", "VSS"]
 PROBES  = ["XN", "XP"]
 RIGHT   = ["OUT", "OUTB"]
+LEFT    = ["REFP", "REFN"]
 
 # Each pair's trunks run side by side, so that what couples to one
 # couples alike to the other; the clock-like nets and the nodes of the
@@ -215,6 +219,10 @@ PAIRS = [("VINP", "VINN"), ("REFP", "REFN"), ("OUTP", "OUTN"), ("S1", "S2"), ("G
          ("XN", "XP")]
 NOISY = ["CLK", "ISOLATE", "EQUALIZEB", "OUT", "OUTB", "BN", "BP", "SN", "SP", "T", "VCS", "CMS", "SC"]
 
+# The bias nets, shared by every comparator of the column, keep a free
+# place from the noisy nets, as the pairs do.
+QUIET = ["VBN", "VBP", "VCMO"]
+
 
 # The StrongARM's inner pairs, whose imbalance the latch amplifies, get a
 # supply trunk on either side as a shield.
@@ -223,4 +231,4 @@ SHIELDED = [("P1", "P2"), ("XN", "XP")]
 
 def layout(painter, kit, device_map, counts, name="lisfa_comparator"):
     return blocks.draw(painter, kit, device_map, netlist(name, counts), FLOORPLAN, THROUGH, PROBES, RIGHT,
-                       PAIRS, NOISY, SHIELDED)
+                       PAIRS, NOISY, SHIELDED, column.places("comparator", PORTS), LEFT, QUIET)
