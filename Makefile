@@ -30,7 +30,7 @@ export SIGNOFF_JOBS
 SIZING_MISSES := --listed-miss "full scale"
 LOADED_MISSES :=
 
-.PHONY: all venv build test signed-off checked pytest signoff sizing sizing-write loaded offset-mc check-rings check-ladder \
+.PHONY: all venv build test signed-off checked pytest signoff sizing sizing-write loaded offset-mc check-rings check-pins check-ladder \
         check-wiring bench-times fault-row settings-proof flash-proof flash-estimate tables bench-generate clean
 
 # ── build ─────────────────────────────────────────────────────
@@ -88,6 +88,9 @@ offset-mc: build
 
 check-rings: build
 	$(PY) -m lisfa.checks.rings build/gds
+
+check-pins: build
+	$(PY) -m lisfa.checks.pins build/gds
 
 tables: $(PY)
 	$(PY) -m lisfa.quantizer.tables --write
