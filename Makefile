@@ -31,9 +31,9 @@ SIZING_MISSES  := --listed-miss "full scale"
 LOADED_MISSES  :=
 HISTORY_MISSES := --listed-miss
 
-.PHONY: all venv build test signed-off checked pytest signoff sizing sizing-write loaded offset-mc check-rings check-ladder \
-        check-wiring check-switching history-extracted bench-times fault-row settings-proof flash-proof flash-estimate \
-        tables bench-generate clean
+.PHONY: all venv build test signed-off checked pytest signoff sizing sizing-write loaded offset-mc check-rings check-pins \
+        check-ladder check-wiring check-switching history-extracted bench-times fault-row settings-proof flash-proof \
+        flash-estimate tables bench-generate clean
 
 # ── build ─────────────────────────────────────────────────────
 
@@ -91,6 +91,9 @@ offset-mc: build
 
 check-rings: build
 	$(PY) -m lisfa.checks.rings build/gds
+
+check-pins: build
+	$(PY) -m lisfa.checks.pins build/gds
 
 tables: $(PY)
 	$(PY) -m lisfa.quantizer.tables --write

@@ -7,8 +7,10 @@ import pytest
 
 from lisfa.errors import GeneratorError
 from lisfa.layout import blocks
-from lisfa.layout.blocks import Band, Block, Resistors, Track
+from lisfa.layout.blocks import Band, Block, Place, Resistors, Track
+from lisfa.layout.geometry import Painter, nm
 from lisfa.netlist.circuit import Circuit
+from lisfa.quantizer import column
 
 
 def small_circuit():
@@ -134,12 +136,42 @@ def texts(layout, cell, layer):
     return {shape.text_string for shape in cell.shapes(index).each() if shape.is_text()}
 
 
+def pinned(layout, cell, layers, metal):
+    """Names of the pin shapes of one metal, each by the text in it."""
+    names = [(shape.text_string, shape.text_trans.disp.to_p())
+             for shape in cell.shapes(layout.find_layer(*layers[f"{metal}_txt"])).each() if shape.is_text()]
+    found = []
+    for shape in cell.shapes(layout.find_layer(*layers[f"{metal}_pin"])).each():
+        inside = [name for name, point in names if shape.bbox().contains(point)]
+        found.append(inside[0] if len(inside) == 1 else None)
+    return found
+
+
 def test_ports_pinned_and_probes_named_on_metal_3(comparator_layout):
     layout, cell, kit, _, comparator = comparator_layout
     layers = kit.read_layer_map()
-    assert texts(layout, cell, layers["met3_txt"]) == set(comparator.PORTS) | set(comparator.PROBES)
-    pins = layout.find_layer(*layers["met3_pin"])
-    assert sum(1 for _ in cell.shapes(pins).each()) == len(comparator.PORTS)
+    inner = set(comparator.PORTS) - set(comparator.LEFT)
+    assert texts(layout, cell, layers["met3_txt"]) == inner | set(comparator.PROBES)
+    found = pinned(layout, cell, layers, "met3")
+    assert set(found) == inner
+    supplies = sum(1 for net, *_ in column.TRUNKS if net in ("VDD", "VSS"))
+    assert len(found) == len(inner - {"VDD", "VSS"}) + supplies
+
+
+def test_taps_pinned_on_metal_4_at_the_left_edge(comparator_layout):
+    layout, cell, kit, _, comparator = comparator_layout
+    layers = kit.read_layer_map()
+    assert sorted(pinned(layout, cell, layers, "met4")) == sorted(comparator.LEFT)
+    for shape in cell.shapes(layout.find_layer(*layers["met4_pin"])).each():
+        assert shape.bbox().left == cell.bbox().left
+
+
+def test_column_trunks_at_their_places(comparator_layout):
+    layout, cell, kit, trunks, comparator = comparator_layout
+    box = cell.bbox()
+    for net, x, _ in column.TRUNKS:
+        name = column.NAMES["comparator"].get(net, net)
+        assert (box.left + nm(x), box.bottom, box.top) in {piece[:3] for piece in trunks[name]}, net
 
 
 def test_through_nets_span_the_cell(comparator_layout):
@@ -198,3 +230,79 @@ def test_only_through_nets_reach_the_edges(comparator_layout):
             continue
         for x, low, high, *_ in pieces:
             assert box.bottom < low and high < box.top, net
+
+
+# ── places ────────────────────────────────────────────────────
+
+def place_case(sky130, places, left=(), pairs=(), noisy=(), quiet=()):
+    """A pair of devices drawn with places; its layout, cell and trunks."""
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("lisfa_case")
+    painter = Painter(cell, sky130.read_layer_map())
+    circuit = Circuit("lisfa_case", ["A", "B", "G", "H", "VSS"])
+    circuit.add("left", "unit", "A", "G", "S", "VSS", count=2)
+    circuit.add("right", "unit", "B", "H", "S", "VSS", count=2)
+    plan = [Band("p+", "VSS", ((Block("pair", ("dummy left right right left dummy",)),),))]
+    trunks = blocks.draw(painter, sky130, {"unit": sky130.DEVICE_MAP["test_pair_nmos"]}, circuit, plan,
+                         ["A", "B", "VSS"], pairs=pairs, noisy=noisy, places=places, left=left, quiet=quiet)
+    return layout, cell, trunks
+
+
+def test_places_hold_their_trunks(sky130):
+    places = [Place("A", 5.0), Place("B", 5.7), Place("LATCH", 7.0, "feed"), Place("G", 3.0, "local")]
+    layout, cell, trunks = place_case(sky130, places, left=["G"])
+    box = cell.bbox()
+    assert trunks["A"][0][:3] == (box.left + 5000, box.bottom, box.top)
+    assert trunks["B"][0][:3] == (box.left + 5700, box.bottom, box.top)
+    assert trunks["LATCH"] == [(box.left + 7000, box.bottom, box.top, [], "main")]
+    x, low, high, group, _ = trunks["G"][0]
+    assert x == box.left + 3000 and box.bottom < low and high < box.top and group
+    layers = sky130.read_layer_map()
+    assert sorted(name for name in pinned(layout, cell, layers, "met3") if name) == ["A", "B", "H", "LATCH", "VSS"]
+    assert pinned(layout, cell, layers, "met4") == ["G"]
+    stub = next(cell.shapes(layout.find_layer(*layers["met4_pin"])).each()).bbox()
+    assert stub.left == box.left and stub.right == box.left + 3000 + nm(blocks.TRUNK_WIDTH) // 2
+
+
+def test_quiet_net_keeps_a_place_from_a_noisy_one(sky130):
+    *_, trunks = place_case(sky130, [Place("A", 2.0)], noisy=["G", "H"], quiet=["A"])
+    for net in ("G", "H"):
+        assert abs(trunks[net][0][0] - trunks["A"][0][0]) >= 2 * nm(blocks.TRUNK_PITCH), net
+
+
+@pytest.mark.parametrize("places, options, words", [
+    ([Place("A", 20.0)], {}, "lies outside the cell"),
+    ([Place("S", 5.0)], {}, "names no port"),
+    ([Place("Q", 5.0, "local")], {}, "names no net with tracks"),
+    ([Place("G", 0.5, "local")], {}, "reaches none of its tracks"),
+    ([Place("A", 5.0, "feed")], {}, "names a net of the cell"),
+    ([Place("A", 5.0, "other")], {}, "of no kind"),
+    ([Place("A", 5.0), Place("B", 5.695)], {}, "within a pitch of another"),
+    ([Place("A", 5.0)], {"pairs": [("A", "B")]}, "have a place and their partners none"),
+    ([], {"left": ["Q"]}, "has no trunk to bring out"),
+])
+def test_places_refused(sky130, places, options, words):
+    with pytest.raises(GeneratorError, match=words):
+        place_case(sky130, places, **options)
+
+
+def test_places_a_pitch_apart(sky130):
+    *_, trunks = place_case(sky130, [Place("A", 5.0), Place("B", 5.7)])
+    assert trunks["B"][0][0] - trunks["A"][0][0] == nm(blocks.TRUNK_PITCH)
+
+
+@pytest.mark.parametrize("name", ["lisfa_bias", "lisfa_clock"])
+def test_only_through_nets_reach_the_edges_of_the_column_blocks(name):
+    from lisfa import build
+    from lisfa.quantizer import bias, clock
+    through = {"lisfa_bias": bias.THROUGH, "lisfa_clock": clock.THROUGH}[name]
+    fed = {net for net, _, fed in column.TRUNKS if fed}
+    painter, trunks = build.quantizer_layout("sky130", name)
+    box = painter.cell.bbox()
+    for net, pieces in trunks.items():
+        for x, low, high, *_ in pieces:
+            if (low, high) == (box.bottom, box.top):
+                assert net in through or net in fed, net
+            else:
+                assert box.bottom < low and high < box.top, net
