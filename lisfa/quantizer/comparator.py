@@ -154,6 +154,14 @@ def netlist(name, counts):
 # and the output equaliser, which carry no signal near a threshold,
 # and none on VCS, where a dummy gate slowed the loop's recovery from
 # a full-scale input past the settling limit.
+#
+# A channel stacks its tracks, so the two nets of a pair never see the
+# same neighbours in one channel. The StrongARM's channels therefore
+# keep P1 and P2 in the middle of theirs, and the n-well rows take the
+# StrongARM's pairs in the reverse order of the p-well rows, so that
+# what one net gains in one band its partner gains in the other. With
+# P2 and SP at the outer ends of their channels, the threshold moved
+# by up to 1.5 mV with the output common mode after a full-scale input.
 FLOORPLAN = [
     Band("n+", "VDD", (
         (Block("load", ("dummy load_p load_p load_n load_n load_n load_n load_p load_p "
@@ -178,13 +186,13 @@ FLOORPLAN = [
         (Resistors("sense", tuple([f"sense_p_{k}" for k in range(4)] + [f"sense_n_{k}" for k in range(3, -1, -1)]),
                    fold=8),
          Block("latch_input", ("dummy latch_input_p latch_input_n dummy | dummy latch_input_n latch_input_p dummy",),
-               ((("GP", "P1", "T", "VSS"), ("GN", "P2", "T")),)),
+               ((("GP", "P1", "T", "VSS"), ("GN", "P2", "T", "VSS")),)),
          Block("latch_n", ("dummy latch_cross_np dummy | dummy latch_tail latch_tail dummy | "
                            "dummy latch_cross_nn dummy",
                            "nand_out_na nand_out_nb | buffer_xn_n buffer_bn_n | buffer_xp_n buffer_bp_n | "
                            "nand_outb_na nand_outb_nb"),
-               ((("P1", "XN", "XP", "P2"), ("CLK", "VSS", "T")),
-                (("SN", "XN", "XP", "SP", "VSS"), ("OUTB", "BN", "BP", "OUT", "VSS"))))),
+               ((("XN", "P1", "P2", "XP"), ("CLK", "VSS", "T")),
+                (("SN", "XN", "XP", "SP"), ("OUTB", "BN", "BP", "OUT", "VSS"))))),
     )),
     Band("n+", "VDD", (
         (Block("switch", ("dummy isolate_p dummy | dummy isolate_n dummy",),
@@ -192,12 +200,12 @@ FLOORPLAN = [
          Block("equalizer", ("equalize equalize | dummy equalize_held dummy",),
                ((("OUTP", "EQUALIZEB", "OUTN"), ("GP", "VDD", "GN")),)),
          Block("reset", ("reset_xn reset_xp | reset_p1 reset_p2",),
-               ((("XN", "CLK", "XP"), ("P1", "VDD", "P2")),)),
+               ((("XP", "CLK", "XN"), ("P2", "VDD", "P1")),)),
          Block("latch_p", ("dummy latch_cross_pp latch_cross_pn dummy",
                            "nand_out_pa nand_out_pb | buffer_xn_p buffer_bn_p | buffer_xp_p buffer_bp_p | "
                            "nand_outb_pa nand_outb_pb"),
                ((("XP", "VDD"), ("XN", "VDD")),
-                (("SN", "XN", "XP", "SP", "VDD"), ("OUTB", "BN", "BP", "OUT", "VDD"))))),
+                (("SP", "XP", "XN", "SN"), ("OUTB", "BN", "BP", "OUT", "VDD"))))),
     )),
 ]
 
