@@ -29,7 +29,7 @@ export SIGNOFF_JOBS
 # --listed-miss CHECK
 SIZING_MISSES  := --listed-miss "full scale"
 LOADED_MISSES  :=
-HISTORY_MISSES := --listed-miss
+HISTORY_MISSES :=
 
 .PHONY: all venv build test signed-off checked pytest signoff sizing sizing-write loaded offset-mc check-rings check-pins \
         check-ladder check-wiring check-switching history-extracted bench-times fault-row settings-proof flash-proof \

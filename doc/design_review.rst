@@ -415,10 +415,11 @@ the run that now covers it.
        schematic decides it correctly: the output common mode is still
        recovering at the decision edge, and the StrongARM's offset at
        that common mode differs from the settled one.
-     - None yet; a mirrored StrongARM and a reset of the output common
-       mode are the candidates.
-     - The decision row in ``signoff run``; listed in
-       ``signoff/pending``.
+     - The decision bench takes its threshold from clocked trials, as
+       the plan defines it (review H1), and the StrongARM's channels are
+       arranged so that the asymmetries of its pairs cancel (review H3).
+     - The decision row in ``signoff run`` and ``make
+       history-extracted``, both at every corner (review H1 and H3).
    * - L4
      - medium
      - ``tests/faults/latch_half_width.patch`` halves latch_input_p. On
@@ -492,22 +493,31 @@ below give its findings, the change made, and the run that covers each.
      - medium
      - REFP and REFN end about 11 µm in from the left edge, behind
        fourteen trunks, and no rule places them at the side.
-     - None yet; the flash layout must bring them out.
-     - Listed with the flash in ``signoff/pending``.
+     - REFP and REFN are pinned on metal 4 at the left edge, the side
+       that faces the ladder (commit dbd61c6).
+     - ``lisfa/checks/pins.py`` in ``make check-pins`` and
+       ``tests/test_pins.py`` on the built GDS; the flash's LVS will
+       cover the tap wires.
    * - W7
      - medium
      - ISOLATE runs between VBN and VBP for the full height, 9.2 fF to
        each per comparator.
-     - None yet.
-     - None; the extracted flash will show it.
+     - The column table keeps a supply trunk on either side of ISOLATE
+       and of VBN and VBP (commit dbd61c6): 0.18 and 0.07 fF. Each
+       ISOLATE edge had kicked VBP by 37 mV (review H2).
+     - ``tests/test_pins.py`` fails a bias net or an input beside a
+       clock; the history bench in ``make history-extracted``.
    * - W8
      - medium
      - The through nets of the bias and clock cells do not line up with
        the comparator's, and the built clock view was older than the
        engine.
-     - The clock view is rebuilt with every build; alignment waits for
-       the flash floorplan.
-     - Listed with the flash in ``signoff/pending``.
+     - The clock view is rebuilt with every build. The comparator, bias
+       and clock cells take the places of one table,
+       ``lisfa/quantizer/column.py``, and carry a bare pinned trunk for a
+       column net they do not use (commit dbd61c6).
+     - ``lisfa/checks/pins.py`` and ``tests/test_pins.py``: the same
+       extent in all three cells in the table's order.
    * - W9
      - medium
      - VINN-EQUALIZEB 1.88 fF against VINP 0.21 fF, REFP 0.71 against
