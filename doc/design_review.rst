@@ -428,7 +428,8 @@ the run that now covers it.
        schematic moved it by about +9.4 mV at ss_hot, the schematic of
        commit 9a4a9fa by -6.0 mV (``signoff sim --schematic``).
      - None needed; the fault is an entry of ``signoff/lisfa_sky130.toml``
-       and is caught at tt (3σ bound 20.18 mV) and ff_hot (34.90 mV).
+       and is caught at tt (3σ bound 20.18 mV) and ff_hot (34.90 mV),
+       and on the layout of commit 940fd17 at ff_hot (36.40 mV).
      - The faults check of ``signoff run`` on ``offset_mid``; the shift
        at each corner is in ``doc/comparator_sky130.rst`` Section 9.
 
@@ -735,3 +736,85 @@ Section 7.
      - ``make settings-proof`` in every ``make test``, with
        ``lisfa/checks/settings.py`` and ``tests/test_settings.py``;
        ``make flash-proof`` and ``doc/flash_sky130.rst`` Section 7.
+
+10 Decision and history after extraction
+========================================
+
+The fix of the decision row on the extracted comparator
+(``doc/comparator_sky130.rst`` Sections 9.1 to 9.3) gave the cases
+below. Each row names the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - H1
+     - high
+     - The decision bench took its threshold from trials that each
+       started at an operating point. On the extracted comparator that
+       threshold lay 0.9 to 2.6 mV above the clocked one, and 1.5 to
+       3.2 mV above the clocked one after a positive full-scale input,
+       so the decision 1 mV below it came out high at every corner.
+     - Trials of two clock cycles at the input under test, the plan's
+       neutral history (commit 070f6b4).
+     - ``tests/test_benches.py`` (a behavioural comparator that gains a
+       1.7 mV offset after one cycle, which the earlier bench failed);
+       the decision row at every corner in ``signoff run``.
+   * - H2
+     - high
+     - In clocked operation the preamplifier's output common mode lay
+       105 mV above VCMO at the decision edge at tt, because each
+       ISOLATE edge kicked VBP by 37 mV through 9.2 fF, and another 60
+       to 80 mV higher after a full-scale input, because the sink
+       diode's node recovers over more than a cycle.
+     - ISOLATE off VBN and VBP (review W7). The common-mode loop is
+       unchanged: sink units of 0.42/4 µm, which halved the recovery in
+       a copy of the netlist, leave cm_input_reference 44 mV short of
+       saturation at ff_hot in ``make sizing``.
+     - ``make check-pins``; ``make history-extracted`` at every corner.
+   * - H3
+     - high
+     - The StrongARM decides with an offset that depends on that common
+       mode, because its pairs' wiring differed (P2-VSS 1.18 fF and
+       SP-VSS 2.75 fF more than their partners'). After a full-scale
+       input the threshold moved by 0.62 to 1.14 mV, and by up to
+       1.24 mV at tt with the column table.
+     - Channels of the StrongARM arranged so that the asymmetries cancel
+       between rows and bands (commit 940fd17); 0.069 mV at tt.
+     - ``make history-extracted`` (``lisfa/checks/history.py``, 0.3 mV
+       at every corner, ``tests/test_history_check.py``).
+   * - H4
+     - medium
+     - The offset bench decides from an operating point, and the clocked
+       threshold lies 1.1 to 2.9 mV below it at nominal, from the
+       clocked switches' charge, which the wiring carries to the two
+       sides unequally.
+     - None yet; the offset rows keep the margin (Section 9 of the
+       comparator datasheet).
+     - Listed with the comparator in ``signoff/pending``.
+   * - H5
+     - high
+     - The extracted comparator and clock block add an estimated 0.28 mW
+       (simulated) to 0.36 mW (C·V²·f) at ff_hot to the flash
+       schematic's 0.979 mW, over the 1.0 mW row before the column's own
+       wiring.
+     - None yet; the flash layout must take out about 0.3 mW.
+     - ``make check-switching`` in every ``make test``
+       (``tests/test_switching.py``); listed with the power row in
+       ``signoff/pending``.
+   * - H6
+     - medium
+     - The channel change of commit 940fd17 edited the line that the
+       latch fault's patch rewrites, so the patch stopped applying and
+       the faults check of the working-tree ``make test`` at commit
+       9cae827 ended in an error for ``latch_half_width``.
+     - The patch was written again against the new floorplan (commit
+       f4778e6).
+     - ``tests/test_faults.py`` dry-runs every patch of ``tests/faults``
+       on the tree and fails one that does not apply; the faults check
+       of ``signoff run``.
