@@ -8,6 +8,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from lisfa.checks import rings
 from lisfa.kits import get_kit
 from lisfa.layout.blocks import TRUNK_PITCH, TRUNK_WIDTH
 from lisfa.layout.geometry import nm
@@ -38,13 +39,7 @@ class PinCheckError(Exception):
 def read_cell(folder, name):
     """The top cell of NAME.gds in folder, which must be named NAME."""
     path = Path(folder) / f"{name}.gds"
-    if not path.is_file():
-        raise PinCheckError(f"no GDS file {path}")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise PinCheckError(f"cannot read GDS {path}: {str(error).splitlines()[0]}")
+    layout = rings.read_gds(path, PinCheckError)
     tops = list(layout.top_cells())
     if len(tops) != 1 or tops[0].name != name:
         raise PinCheckError(f"GDS {path} has top cells {', '.join(cell.name for cell in tops) or 'none'}, not {name}")

@@ -60,16 +60,19 @@ def read_counts(path):
     return kit, pitch, cells
 
 
-def read_gds(path):
+def read_gds(path, error=RingCheckError):
+    """The layout of a GDS file; error is raised where it is missing,
+    unreadable or empty."""
+    path = Path(path)
     if not path.is_file():
-        raise RingCheckError(f"no GDS file {path}")
+        raise error(f"no GDS file {path}")
     layout = kdb.Layout()
     try:
         layout.read(str(path))
-    except RuntimeError as error:
-        raise RingCheckError(f"cannot read GDS {path}: {str(error).splitlines()[0]}")
+    except RuntimeError as reason:
+        raise error(f"cannot read GDS {path}: {str(reason).splitlines()[0]}")
     if layout.cells() == 0:
-        raise RingCheckError(f"GDS {path} holds no cell")
+        raise error(f"GDS {path} holds no cell")
     return layout
 
 
