@@ -32,7 +32,7 @@ LOADED_MISSES  :=
 HISTORY_MISSES :=
 
 .PHONY: all venv build test signed-off checked pytest signoff sizing sizing-write loaded offset-mc check-rings check-pins \
-        check-ladder check-wiring check-switching history-extracted bench-times fault-row settings-proof flash-proof \
+        check-ladder check-wiring check-switching history-extracted mismatch-cases bench-times fault-row settings-proof flash-proof \
         flash-estimate tables bench-generate clean
 
 # ── build ─────────────────────────────────────────────────────
@@ -134,6 +134,14 @@ history-extracted: build
 	    || { echo "history: signoff sim exited $$?; see build/history.log"; exit 1; }
 	$(PY) -m lisfa.checks.benchtime --summary build/history/spec
 	$(PY) -m lisfa.checks.history build/history/spec/history $(HISTORY_MISSES)
+
+# The decision and history benches with mismatch, two samples at tt:
+# cases that fail and stand listed in signoff/pending, too costly for
+# every run (about 15 core-minutes)
+mismatch-cases: build
+	@PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) decision history -j $(LOCAL_JOBS) \
+	    --corner tt --samples 2 --out build/mismatch || true
+	@grep -h "wrong or missing\|history_mv\|decision_ns" build/mismatch/spec/*/*/run.log
 
 # ── simulator settings ────────────────────────────────────────
 # Benches under benches/settings/reference.spice and chosen.spice, their

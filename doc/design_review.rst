@@ -818,3 +818,97 @@ below. Each row names the run that now covers it.
      - ``tests/test_faults.py`` dry-runs every patch of ``tests/faults``
        on the tree and fails one that does not apply; the faults check
        of ``signoff run``.
+
+11 Review of the decision fix
+=============================
+
+The changes of Section 10 (the decision bench's clocked threshold, the
+column table and the StrongARM's channels, at commit 940fd17) were
+reviewed by a reviewer who had no part in them and got the requirements
+and the change. It ran the benches on the extracted cells, with
+mismatch where it spliced the header of an offset sample (its seed and
+mismatch switch) into the decision and history decks, in scratch copies.
+The rows below give its findings and what was done. It checked and
+found true the decision figures at the five corners (2.65 to 5.51 ns),
+the nominal history shifts (0.069 to 0.123 mV), the ISOLATE couplings
+(0.18 and 0.07 fF), the pin check, the output wiring (91.82 and
+96.30 fF) and that the flash schematic changed only in the order of the
+bias block's devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - Y1
+     - high
+     - With mismatch (sample 1 of the offset bench's seeds at tt) the
+       decision 1 mV above the threshold at the +7 LSB pair after
+       -0.7 V comes out wrong. The locked decision row is judged without
+       mismatch.
+     - None yet. The output common mode at the decision edge must stop
+       depending on the history (H2), for example through a faster
+       common-mode loop within the saturation margins, or a reset of
+       the output common mode at the equalising.
+     - ``make mismatch-cases`` (decision and history with two samples
+       at tt); listed as ``lisfa:check:decision_mismatch``.
+   * - Y2
+     - high
+     - With mismatch the history shift is 1.489, 1.040 and 0.703 mV at
+       tt (samples 1 to 3), 3.104 mV at ss_hot and 1.567 mV at ff_hot
+       (sample 1), against 0.3 mV. The channel orders of H3 cancel the
+       wiring's asymmetry, not the devices'.
+     - None yet; as Y1.
+     - ``make mismatch-cases``; listed as ``lisfa:check:history_mismatch``
+       with the attempts.
+   * - Y3
+     - high
+     - The offset bench decides from an operating point. Over ten
+       samples at tt the clocked threshold differs from its figure by
+       -9.6 to +3.1 mV (σ 4.48 mV), and the clocked bounds are -14.92
+       to 10.32 mV against -9.25 to 8.79 mV. Without mismatch the
+       difference is -1.50 (tt), -2.08 (ss_cold), -2.91 (ss_hot), -1.12
+       (ff_cold) and -1.42 mV (ff_hot).
+     - None yet. Clocked trials cost 90 to 180 s a sample against about
+       6 s, far over the offset rows' share; fixing Y1's cause would
+       bring the two thresholds together.
+     - Listed with the comparator in ``signoff/pending``.
+   * - Y4
+     - medium
+     - Abutted in a column the cells are not DRC-clean: KLayout's nsdm.1
+       where two comparators, or the bias block and a comparator, meet
+       (the n+ implant stops 0.055 µm inside each edge, 0.11 µm apart
+       against 0.38 µm, as before the column), and Magic's overlap rule
+       where the clock and bias blocks, or a comparator and the bias
+       block, meet.
+     - None yet; implants and wells must reach the cell edge alike or
+       stay 0.19 µm from it before the flash is drawn.
+     - Listed with ``lisfa:cell:flash4_sky130``; the flash's DRC.
+   * - Y5
+     - medium
+     - ``make check-switching`` counted the bias feeds of the clock cell
+       (15.5 fF), counts both sides of each StrongARM pair and counts
+       anti-phase couplings at 2CV² where 4CV² is drawn, so it is an
+       estimate within about 0.1 mW, not a bound, and it prints a
+       figure without a verdict.
+     - The feeds are left out (0.363 mW); the datasheet calls the
+       figure an estimate; the power row's pending reason carries it.
+     - ``tests/test_switching.py`` (a feed capacitor that does not
+       count).
+   * - Y6
+     - low
+     - Two cycles are not yet steady with mismatch: the neutral
+       threshold with four cycles differs by 0.157 mV at tt (sample 1),
+       by 0.03 mV without mismatch.
+     - None; within the decision's 1 mV at the 0.05 mV resolution.
+     - None.
+   * - Y7
+     - low
+     - The clock block's own CLK input is a full-height metal-3 trunk at
+       36.705 µm that the column table does not hold.
+     - None yet; it meets nothing in the column's other cells.
+     - None.

@@ -16,7 +16,8 @@ CASES = Path(__file__).parent / "cases" / "switching"
 # hand/lisfa_comparator.spice: CLK 10 fF, XN-XP 2 fF counted at both
 # ends, ISOLATE to SP nine nets of 1 fF, OUT 4 fF held at half, VINP
 # not switched: 10 + 4 + 9 + 2 = 25 fF. hand/lisfa_clock.spice: CLK
-# 3 fF, K1-LATCH 2 fF at both ends, VDD-VSS none: 7 fF.
+# 3 fF, K1-LATCH 2 fF at both ends, VDD-VSS and the VBP-VCMO feeds none:
+# 7 fF.
 
 def test_comparator_against_hand_sum():
     rows, _ = switching.estimate(CASES / "hand", count=1)

@@ -17,13 +17,17 @@ COUNT    = 15        # comparators of the flash
 # StrongARM's inner nodes and its buffers are reset each cycle, so both
 # sides of each pair count, which bounds the power from above; the held
 # outputs change only with the decision. Every net of the clock block
-# but its supplies switches.
+# but its supplies and the column's bias feeds switches. A capacitor
+# between two nets that switch at once in opposite senses draws 4CV^2
+# and counts 2CV^2 here, and one side of each StrongARM pair swings
+# only partly, so the figure is an estimate within about 0.1 mW, not a
+# bound.
 SWITCHED = {
     "lisfa_comparator": {"clk", "isolate", "equalizeb", "t", "p1", "p2", "xn", "xp", "bn", "bp", "sn", "sp"},
     "lisfa_clock":      None,
 }
 HELD     = {"lisfa_comparator": {"out", "outb", "na", "nb"}}
-SUPPLIES = {"vdd", "vss"}
+STATIC   = {"vdd", "vss", "vbn", "vbp", "vcmo"}
 
 
 def switched_capacitance(capacitors, switched, held=(), activity=0.5):
@@ -55,7 +59,7 @@ def estimate(folder=FOLDER, count=COUNT):
         path = Path(folder) / f"{cell}.spice"
         capacitors = read_capacitors(path)
         nets = {net for first, second, _ in capacitors for net in (first, second)}
-        switched = SWITCHED[cell] if SWITCHED[cell] is not None else nets - SUPPLIES
+        switched = SWITCHED[cell] if SWITCHED[cell] is not None else nets - STATIC
         missing = sorted(switched - nets)
         if missing:
             raise WiringError(f"{path.name}: no capacitor on {', '.join(missing)}")

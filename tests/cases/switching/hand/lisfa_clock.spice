@@ -3,4 +3,5 @@
 Cw1 CLK VSS 3e-15
 Cw2 k1 LATCH 2e-15
 Cw3 VDD VSS 50e-15
+Cw4 VBP VCMO 9e-15
 .ends lisfa_clock
