@@ -855,7 +855,7 @@ bias block's devices.
        common-mode loop within the saturation margins, or a reset of
        the output common mode at the equalising.
      - ``make mismatch-cases`` (decision and history with two samples
-       at tt); listed as ``lisfa:check:decision_mismatch``.
+       at tt); listed with ``lisfa:cell:comparator_sky130``.
    * - Y2
      - high
      - With mismatch the history shift is 1.489, 1.040 and 0.703 mV at
@@ -863,7 +863,7 @@ bias block's devices.
        (sample 1), against 0.3 mV. The channel orders of H3 cancel the
        wiring's asymmetry, not the devices'.
      - None yet; as Y1.
-     - ``make mismatch-cases``; listed as ``lisfa:check:history_mismatch``
+     - ``make mismatch-cases``; listed with ``lisfa:cell:comparator_sky130``
        with the attempts.
    * - Y3
      - high
