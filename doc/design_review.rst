@@ -791,9 +791,9 @@ below. Each row names the run that now covers it.
    * - H4
      - medium
      - The offset bench decides from an operating point, and the clocked
-       threshold lies 1.1 to 2.9 mV below it at nominal, from the
-       clocked switches' charge, which the wiring carries to the two
-       sides unequally.
+       threshold lies 1.1 to 2.9 mV below it at nominal; the cause was
+       not isolated (the clocked switches' charge, which the wiring
+       carries to the two sides unequally, is one candidate).
      - None yet; the offset rows keep the margin (Section 9 of the
        comparator datasheet).
      - Listed with the comparator in ``signoff/pending``.
