@@ -140,7 +140,8 @@ history-extracted: build
 # every run (about 15 core-minutes)
 mismatch-cases: build
 	@PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) decision history -j $(LOCAL_JOBS) \
-	    --corner tt --samples 2 --out build/mismatch || true
+	    --corner tt --samples 2 --out build/mismatch \
+	    || echo "mismatch-cases: signoff sim exited $$? on the listed misses"
 	@grep -h "wrong or missing\|history_mv\|decision_ns" build/mismatch/spec/*/*/run.log
 
 # ── simulator settings ────────────────────────────────────────

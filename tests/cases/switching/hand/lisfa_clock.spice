@@ -1,4 +1,6 @@
-* lisfa_clock   written for test_switching.py
+* ──────────────────────────────────────────────────────────────
+* lisfa_clock.spice   hand case of the wiring-power estimate
+* ──────────────────────────────────────────────────────────────
 .subckt lisfa_clock CLK LATCH ISOLATE EQUALIZEB VDD VSS
 Cw1 CLK VSS 3e-15
 Cw2 k1 LATCH 2e-15

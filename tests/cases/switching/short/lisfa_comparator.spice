@@ -1,4 +1,6 @@
-* lisfa_comparator   written for test_switching.py
+* ──────────────────────────────────────────────────────────────
+* lisfa_comparator.spice   case with a switched net left out
+* ──────────────────────────────────────────────────────────────
 .subckt lisfa_comparator CLK ISOLATE EQUALIZEB OUT OUTB VINP VDD VSS
 Cw1 CLK VSS 10e-15
 Cw2 xn xp 2e-15
