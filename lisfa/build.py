@@ -17,7 +17,7 @@ from lisfa.cells import TEST_CELLS, generate
 from lisfa.errors import GeneratorError
 from lisfa.kits import get_kit
 from lisfa.layout.geometry import Painter
-from lisfa.quantizer import bias, clock, comparator, flash, maps
+from lisfa.quantizer import bias, clock, comparator, flash, floorplan, maps
 
 # Cells with a schematic only, sized by the comparator device map
 SCHEMATICS = {
@@ -61,11 +61,12 @@ def write_cell(kit_name, name, spec, out, device_map=None):
     })
 
 
-# Quantizer cells with a layout: the floorplan and its rings
+# Quantizer cells with a layout: the drawing and the rings of each cell
 LAYOUTS = {
-    "lisfa_comparator":  (comparator.layout, len(comparator.FLOORPLAN)),
-    "lisfa_bias":        (bias.layout, len(bias.FLOORPLAN)),
-    "lisfa_clock":       (clock.layout, len(clock.FLOORPLAN)),
+    "lisfa_comparator":  (comparator.layout, lambda: {"lisfa_comparator": len(comparator.FLOORPLAN)}),
+    "lisfa_bias":        (bias.layout, lambda: {"lisfa_bias": len(bias.FLOORPLAN)}),
+    "lisfa_clock":       (clock.layout, lambda: {"lisfa_clock": len(clock.FLOORPLAN)}),
+    "lisfa_flash4":      (floorplan.layout, floorplan.ring_counts),
 }
 
 
@@ -97,7 +98,7 @@ def write_schematic(kit_name, name, out, source=None):
     writers = {Path(out) / "spice" / f"{name}.spice": lambda path: Path(path).write_text(header + text)}
     if name in LAYOUTS:
         painter, _ = draw_layout(kit, device_map, counts, name)
-        count = {"kit": kit.NAME, "contact_pitch_um": kit.RING_PITCH, "cells": {name: LAYOUTS[name][1]}}
+        count = {"kit": kit.NAME, "contact_pitch_um": kit.RING_PITCH, "cells": LAYOUTS[name][1]()}
         writers[Path(out) / "gds" / f"{name}.gds"] = lambda path: painter.cell.layout().write(path)
         writers[Path(out) / "gds" / f"{name}.rings.json"] = \
             lambda path: Path(path).write_text(json.dumps(count, indent=2) + "\n")

@@ -60,15 +60,19 @@ def generate(kit_name, name, spec, device_map=None):
     cell = layout.create_cell(name)
     painter = Painter(cell, kit.read_layer_map())
     routed = module.layout(painter, kit, unit, spec.params)
+    enclose(painter, kit, routed, spec.ring, spec.params.body)
+    return circuit, layout, {name: 1}, kit
 
-    # guard ring around the core; dummy gates and rail spines tied to it
+
+def enclose(painter, kit, routed, kind, body):
+    """Guard ring around a primitive's core, with its dummy gates and
+    rail spines tied to it."""
     clearance = nm(RING_CLEARANCE)
-    ring = guardring.draw_ring(painter, kit, routed.extent.enlarged(clearance, clearance), spec.ring,
-                               spec.params.body)
+    ring = guardring.draw_ring(painter, kit, routed.extent.enlarged(clearance, clearance), kind, body)
     for layer, side, x, (low, high) in routed.stubs:
         edge = ring.centre.left if side == "left" else ring.centre.right
         painter.box(layer, kdb.Box(min(edge, x), low, max(edge, x), high))
     for (side, net), box in routed.spines.items():
-        if net == spec.params.body:
+        if net == body:
             painter.box("met1", kdb.Box(box.left, ring.centre.bottom, box.right, box.top))
-    return circuit, layout, {name: 1}, kit
+    return ring
