@@ -19,6 +19,10 @@ from lisfa.quantizer import bias, clock, column, comparator, flash
 # side in the channel between the ladder and the column to the two
 # comparators that take it. A channel on the right brings D1 to D15
 # down to the bottom edge in order.
+#
+# A VSS track runs up the column side of the tap channel. Without it
+# the last tap track lay 2 um from the OUTP trunk at each comparator's
+# left edge, took 2.5 fF from every OUTP and was kicked by 9.4 mV at tt.
 ROWS = [1, 15, 2, 14, 3, 13, 4, 12, 5, 11, 6, 10, 7, 9, 8]    # comparators from the bottom
 TAPS = [1, 15, 2, 14, 3, 13, 4, 12, 5, 11, 6, 10, 7, 9, 8]    # tap tracks, left to right
 
@@ -115,7 +119,8 @@ def layout(painter, kit, device_map, counts, name="lisfa_flash4"):
     # ladder at the bottom left, tap channel, column
     ladder_box, ladder_shift = place(top, cells[LADDER_CELL], 0, 0)
     tap_x = {k: ladder_box.right + clear + width // 2 + number * pitch for number, k in enumerate(TAPS)}
-    left = max(tap_x.values()) + width // 2 + clear
+    shield_x = max(tap_x.values()) + pitch
+    left = shield_x + width // 2 + clear
 
     stack = [("clock", cells[flash.CLOCK_CELL])] + [("bias", cells[flash.BIAS_CELL])] + \
             [(f"comparator{k}", cells[flash.COMPARATOR_CELL]) for k in ROWS]
@@ -184,9 +189,12 @@ def layout(painter, kit, device_map, counts, name="lisfa_flash4"):
     painter.box("met3", vertical(vrefp.x, low - width // 2, vrefp.y + nm(PAD) // 2, width))
     pin_stub(painter, horizontal(low, outside, vrefp.x + width // 2, width), "met3", "VREFP")
 
-    # ladder ring tied to the clock block's p+ ring
+    # ladder ring tied to the clock block's p+ ring, and the shield
+    # between the tap channel and the column tied to both
     tie_y = clock_box.bottom + nm(TIE_HEIGHT)
     painter.box("met1", horizontal(tie_y, ladder_box.right - nm(TIE_REACH), clock_box.left + nm(TIE_REACH), nm(TIE_WIDTH)))
+    via(painter, kit, shield_x, tie_y, 1, 3)
+    painter.box("met3", vertical(shield_x, tie_y - nm(PAD) // 2, column_top, width))
 
     # outputs: met4 from each OUT trunk to its track, met3 down to the
     # bottom edge, D1 to D15 left to right
