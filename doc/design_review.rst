@@ -85,7 +85,9 @@ The table below holds the fourteen findings of the first review.
        comparator, bias and clock were timed at the flash benches'
        steps; the figures and what the extracted flash will cost
        against the split are in ``doc/flash_sky130.rst`` Section 7. Part
-       3: the first extracted flash is timed on 2 cores.
+       3: each flash bench run once at tt on the first extracted flash
+       (commit 222f60e) and the whole ``.ci/run`` on two cores
+       (``doc/flash_sky130.rst`` Sections 7.6 and 7.7).
    * - R6
      - medium
      - With σ = 5.5 mV the mean ± 3σ of 40 samples exceeds 20 mV in about
@@ -123,7 +125,13 @@ The table below holds the fourteen findings of the first review.
        sit beside comparator k.
      - Rows interleaved 1, 15, 2, 14 up to 7, 9, 8 beside a ladder folded
        at tap 8; outputs reordered in a channel.
-     - Part 3: LVS of the flash and the tap-short fault.
+     - Part 3: LVS of the flash in ``signoff run`` (floorplan in
+       ``doc/flash_sky130.rst`` Section 8); the faults
+       ``tap_short_lvs``, ``tap_short_dnl`` and ``tap_short_neighbour``
+       in the same run; on patched copies at tt (``signoff sim``
+       thresholds, extracted): DNL 1.0001 and INL 4.0235 LSB with taps 4
+       and 12 shorted, DNL 0.4667 and INL 0.2902 LSB with taps 4 and 5
+       shorted (Section 12, K3).
    * - R10
      - low
      - A ±1 LSB bisection bracket clamps a threshold that lies further out
@@ -136,7 +144,10 @@ The table below holds the fourteen findings of the first review.
        comparators 4 and 12 four LSB from their places, as under the
        planted 4-to-12 short, and one 1.2 LSB off: all three are said to
        be widened and found within 0.68 mV; a comparator stuck high or
-       low voids the run.
+       low voids the run. Part 3: under the drawn 4-to-12 short on the
+       extracted flash the seeds, taken from the taps, moved with the
+       short, so every bracket held and none was widened (Section 12,
+       K4); the widening stays covered by the behavioural case only.
    * - R11
      - low
      - Deleting a whole ring side is also caught by a metal-only check,
@@ -885,9 +896,11 @@ bias block's devices.
        against 0.38 µm, as before the column), and Magic's overlap rule
        where the clock and bias blocks, or a comparator and the bias
        block, meet.
-     - None yet; implants and wells must reach the cell edge alike or
-       stay 0.19 µm from it before the flash is drawn.
-     - Listed with ``lisfa:cell:flash4_sky130``; the flash's DRC.
+     - The flash stands its cells 1.40 µm apart, which clears the
+       n-wells and implants at their edges, and joins the trunks across
+       each gap on met3 (Section 12).
+     - The flash's DRC (KLayout deck and Magic's rules) in ``signoff
+       run``, clean since commit 55ab55f.
    * - Y5
      - medium
      - ``make check-switching`` counted the bias feeds of the clock cell
@@ -912,3 +925,73 @@ bias block's devices.
        36.705 µm that the column table does not hold.
      - None yet; it meets nothing in the column's other cells.
      - None.
+
+12 Flash layout
+===============
+
+The flash top cell (``lisfa/quantizer/floorplan.py``,
+``doc/flash_sky130.rst`` Section 8) was drawn, extracted and run at tt
+before its benches were run at every corner. The rows below give what
+those runs found. The figures come from ``signoff sim`` on the
+extracted flash of the commit named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - K1
+     - medium
+     - The last track of the tap channel, tap 8, ran 2 µm from the OUTP
+       trunk inside each comparator's left edge and took 2.5 fF from
+       every OUTP and none from OUTN. Its kick was 9.40 mV at tt, 9.72
+       at ff_hot, 9.08 at ff_cold and 8.47 at ss_cold against 10 mV
+       (commit 222f60e), where the schematic gave 1.39 to 2.26 mV.
+     - A VSS track on the column side of the tap channel (commit
+       7ce7268): 5.90 mV at tt and 6.70 mV at ff_hot, worst at taps 9
+       and 10, which now couple mostly to their neighbouring taps.
+     - The kickback row at every corner in ``signoff run``.
+   * - K2
+     - high
+     - The extracted flash draws 1.020 mW at tt against 1.0 mW. A
+       six-cycle run of the fft stimulus gave 1.030 mW clocked and
+       0.706 mW with CLK held low, so the layout adds about 0.22 mW of
+       switching to the schematic's 0.798 mW. The nets that swing every
+       cycle carry 3.5 pF of wiring capacitance: the ISOLATE, LATCH and
+       EQUALIZEB trunks 0.95 pF, the clock block 0.22 pF, and the
+       StrongARM's inner nodes and buffers 2.34 pF over fifteen
+       comparators.
+     - None yet; the attempts are recorded with the power row in
+       ``signoff/pending``.
+     - The power row at every corner in ``signoff run``.
+   * - K3
+     - medium
+     - With taps 4 and 5 shorted the extracted flash gives DNL 0.4667
+       LSB and INL 0.2902 LSB at tt, under both limits, as plan Section
+       10 expects (0.47 LSB in the ideal ladder): the short moves one
+       half of a differential reference only.
+     - LVS catches it.
+     - The fault ``tap_short_neighbour`` (``fails = "lvs"``); the DNL
+       from ``signoff sim`` thresholds at tt on a patched copy.
+   * - K4
+     - low
+     - With taps 4 and 12 shorted, comparators 4 to 12 all decide at
+       -2.05 mV and the brackets, seeded from the taps' voltages, hold
+       without widening (46.5 cycles, none re-seeded). The drawn fault
+       therefore does not exercise the widening of R10.
+     - None needed for the fault, which the DNL row catches (1.0001
+       LSB); the widening keeps its behavioural case.
+     - ``tests/test_thresholds.py``; the fault ``tap_short_dnl``.
+   * - K5
+     - medium
+     - The one-comparator faults put an ideal source in series with
+       comparator 5's input. No layout draws it, and the extracted
+       netlist of a patched copy would not hold it, so these faults
+       cannot fail the extracted inl row.
+     - They stay judged on the schematic and are listed.
+     - ``one_comparator_high`` and ``one_comparator_low`` with
+       ``--schematic``; listed in ``signoff/pending``.
