@@ -51,11 +51,11 @@ The ladder's ports are TAP0 to TAP16 and the ring net, which is also the third t
 
 `lisfa_comparator`, `lisfa_bias`, `lisfa_clock` and `lisfa_flash4` are built as schematics from the device map `lisfa/quantizer/maps/sky130.json` that the sizing code writes. The comparator's preamplifier reaches its StrongARM latch through switches that open on the rising edge, and its outputs are shorted for the first few nanoseconds after the falling edge; `lisfa_clock` makes the three clocks for all fifteen comparators, and `lisfa_bias` makes VCMO. Their design, sizing, layout and bench results are in `doc/comparator_sky130.rst`.
 
-The comparator, the bias block and the clock block are laid out by `lisfa/layout/blocks.py` from a floorplan table in each module: rings of tiers of blocks, each block rows of one unit geometry with one finger per unit, joined by metal-3 trunks and metal-4 bridges. The schematic holds the dummies that the floorplan draws. `signoff` extracts these three cells with capacitance only; why is in `doc/comparator_sky130.rst` Section 8. `lisfa_flash4` has no layout yet.
+The comparator, the bias block and the clock block are laid out by `lisfa/layout/blocks.py` from a floorplan table in each module: rings of tiers of blocks, each block rows of one unit geometry with one finger per unit, joined by metal-3 trunks and metal-4 bridges. The schematic holds the dummies that the floorplan draws. `signoff` extracts these three cells with capacitance only; why is in `doc/comparator_sky130.rst` Section 8. `lisfa_flash4` is laid out by `lisfa/quantizer/floorplan.py`: the clock block, the bias block and the fifteen comparators in one column, interleaved 1, 15, 2, 14 up to 7, 9 and 8, the folded ladder at the bottom left with its taps rising in pairs in a channel beside the column, and D1 to D15 brought down in order in a channel on the right; it is extracted flat with capacitance only (`doc/flash_sky130.rst` Section 8).
 
 `lisfa_flash4` holds the ladder (the `lisfa_ladder` test cell's netlist), `lisfa_bias`, `lisfa_clock` and fifteen comparators; comparator k takes tap k as REFP and tap 16-k as REFN, and its OUT is D k. Its netlist is hierarchical: every subcircuit is written once, children first.
 
-Five benches run in `signoff run`. `benches/offset.sp` finds the threshold at mid scale and at the +7 LSB references in each mismatch sample, and `benches/decision.sp` times a decision at 1 mV beyond the threshold after an opposite full-scale decision; both rows are judged on the extracted comparator. Three benches run on the flash: `benches/thresholds.sp` bisects all fifteen thresholds together from brackets seeded by the taps' operating point and its post script `python -m lisfa.checks.linearity` prints the largest DNL and INL, `benches/fft.sp` samples a -0.5 dBFS sine in bin 13 for 64 cycles and its post script `python -m lisfa.checks.spectrum` prints SNDR and ENOB, and `benches/kickback.sp` clocks the flash for sixteen cycles and prints the largest tap deviation around the rising edges (`tap_mv`) and away from them (`input_mv`). The flash rows hold on the flash schematic until the flash is laid out; their design and figures are in `doc/flash_sky130.rst`. Every bench includes the simulator settings of `benches/settings/chosen.spice` (KLU), which `make settings-proof` compares with ngspice's defaults. Each bench prints its cycles or transients, which `make bench-times` sums against the CI budget. The faults that re-run a row run its bench at one corner named in their entry, through `make fault-row`. A sixth bench, `benches/history.sp`, finds the comparator's threshold after a full-scale input of either sign and after a neutral one, in the same kind of search as the offset bench, and prints the largest shift (`history_mv`); no row of the specification uses it, so it runs with 100 fF on the schematic in `make loaded` and on the extracted comparator, bias and clock in `make history-extracted`, where `python -m lisfa.checks.history` holds it to 0.3 mV at every corner. The decision bench takes its threshold from trials of two clock cycles at the input under test, the neutral history that the plan names.
+Five benches run in `signoff run`. `benches/offset.sp` finds the threshold at mid scale and at the +7 LSB references in each mismatch sample, and `benches/decision.sp` times a decision at 1 mV beyond the threshold after an opposite full-scale decision; both rows are judged on the extracted comparator. Three benches run on the flash: `benches/thresholds.sp` bisects all fifteen thresholds together from brackets seeded by the taps' operating point and its post script `python -m lisfa.checks.linearity` prints the largest DNL and INL, `benches/fft.sp` samples a -0.5 dBFS sine in bin 13 for 64 cycles and its post script `python -m lisfa.checks.spectrum` prints SNDR and ENOB, and `benches/kickback.sp` clocks the flash for sixteen cycles and prints the largest tap deviation around the rising edges (`tap_mv`) and away from them (`input_mv`). The flash rows are judged on the extracted flash; their design and figures are in `doc/flash_sky130.rst`. Every bench includes the simulator settings of `benches/settings/chosen.spice` (KLU), which `make settings-proof` compares with ngspice's defaults. Each bench prints its cycles or transients, which `make bench-times` sums against the CI budget. The faults that re-run a row run its bench at one corner named in their entry, through `make fault-row`. A sixth bench, `benches/history.sp`, finds the comparator's threshold after a full-scale input of either sign and after a neutral one, in the same kind of search as the offset bench, and prints the largest shift (`history_mv`); no row of the specification uses it, so it runs with 100 fF on the schematic in `make loaded` and on the extracted comparator, bias and clock in `make history-extracted`, where `python -m lisfa.checks.history` holds it to 0.3 mV at every corner. The decision bench takes its threshold from trials of two clock cycles at the input under test, the neutral history that the plan names.
 
 ## 5 Other targets
 
@@ -77,7 +77,7 @@ Five benches run in `signoff run`. `benches/offset.sp` finds the threshold at mi
 | `make bench-times` | prints, for the last `signoff run`, each bench's runs, cycles (flash benches) or transients (comparator benches) and core-minutes by corner and in all against its share of the CI budget, the bench runs of each fault, and the total in core-minutes (part of `make test`) |
 | `make fault-row BENCH=B CORNER=C [FLAGS=…]` | runs one bench at one corner with `signoff sim`, which exits 1 when a binding row is missed, and prints the bench's runs, cycles and core-minutes; the command of the faults that re-run a row at their named corner |
 | `make settings-proof` | runs the offset bench (three samples) and the decision bench at tt and ff_cold under `benches/settings/reference.spice` and under `benches/settings/chosen.spice`, and compares every figure run by run within the tolerances of `lisfa.checks.settings` (part of `make test`) |
-| `make flash-proof` | the same for the thresholds, fft and kickback benches on the flash (`FLASH_FLAGS=--schematic` while the flash has no layout); its result is recorded in `doc/flash_sky130.rst` with the commit it ran on |
+| `make flash-proof` | the same for the thresholds, fft and kickback benches on the flash (`FLASH_FLAGS=--schematic` for the schematic; empty for the extracted flash); its result is recorded in `doc/flash_sky130.rst` with the commit it ran on |
 | `make flash-estimate` | joins the extracted comparator, bias, clock and ladder by the schematic top level of `lisfa_flash4` (extracting them first where their netlists are missing), runs three clock periods of the thresholds, fft and kickback stimuli at tt and ff_cold as sign-off sets ngspice, with the chosen settings, and again with `ESTIMATE_OPTIONS` and an `ESTIMATE_INIT` line where given, and prints load, seconds, time points and Newton iterations a cycle with the core-minutes they project for five corners |
 | `make clean` | removes `build/` |
 
