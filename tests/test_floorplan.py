@@ -103,3 +103,22 @@ def test_missing_pin_refused(sky130):
     painter = Painter(layout.create_cell("top"), sky130.read_layer_map())
     with pytest.raises(GeneratorError, match="no met4 pin REFP"):
         floorplan.pin_box(painter.cell, painter, "met4", "REFP")
+
+
+def test_shield_between_taps_and_column(drawn):
+    # a VSS track over the column's height, right of every tap track and
+    # left of the column, joined to the column in each gap
+    metal = kdb.Region(drawn.cell.shapes(drawn.index("met3")))
+    texts = labels(drawn, "met3")
+    last_tap = max(texts[f"TAP{k}"].x for k in range(1, SEGMENTS))
+    column = min(instance.bbox() for instance in drawn.cell.each_inst()
+                 if instance.cell.name == flash.COMPARATOR_CELL)
+    tall = [polygon.bbox() for polygon in metal.merged().each()
+            if last_tap < polygon.bbox().left < column.left]
+    assert tall, "no met3 between the tap channel and the column"
+    shield = max(tall, key=lambda box: box.height())
+    comparators = [instance.bbox() for instance in drawn.cell.each_inst()
+                   if instance.cell.name == flash.COMPARATOR_CELL]
+    assert shield.top >= max(box.top for box in comparators)
+    assert shield.bottom <= min(box.bottom for box in comparators)
+    assert shield.right >= column.left + 3000

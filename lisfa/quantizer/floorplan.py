@@ -20,14 +20,18 @@ from lisfa.quantizer import bias, clock, column, comparator, flash
 # comparators that take it. A channel on the right brings D1 to D15
 # down to the bottom edge in order.
 #
-# A VSS track runs up the column side of the tap channel. Without it
-# the last tap track lay 2 um from the OUTP trunk at each comparator's
-# left edge, took 2.5 fF from every OUTP and was kicked by 9.4 mV at tt.
+# A VSS track runs up the column side of the tap channel, tied to the
+# column's first VSS trunk in every gap between cells. Without it the
+# last tap track lay 2 um from the OUTP trunk at each comparator's left
+# edge, took 2.5 fF from every OUTP and was kicked by 9.4 mV at tt. The
+# output tracks stand two tap pitches apart: at one, D8 took 258 fF
+# from its neighbours over its 1.4 mm.
 ROWS = [1, 15, 2, 14, 3, 13, 4, 12, 5, 11, 6, 10, 7, 9, 8]    # comparators from the bottom
 TAPS = [1, 15, 2, 14, 3, 13, 4, 12, 5, 11, 6, 10, 7, 9, 8]    # tap tracks, left to right
 
 CELL_GAP      = BAND_GAP  # between cells of the column, clears a well
-TRACK_PITCH   = 0.70      # met3 tracks of both channels
+TRACK_PITCH   = 0.70      # met3 tap tracks
+OUTPUT_PITCH  = 1.40      # met3 output tracks
 TRACK_WIDTH   = 0.34
 CHANNEL_CLEAR = 1.00      # a channel's outer tracks to the cells beside it
 TAP_OFFSET    = 0.70      # tap via above (left column) or below (right) the strap centre
@@ -35,7 +39,7 @@ WIRE          = 0.30      # met2 from a tap to its track
 PIN_LENGTH    = 2.00      # port stubs beyond the cells
 TIE_WIDTH     = 0.50      # met1 from the ladder's ring to the clock's
 TIE_HEIGHT    = 3.00      # above the bottom of the clock block
-TIE_REACH     = 0.35      # into each ring's met1 from its cell's edge
+TIE_REACH     = 0.35      # into the ladder ring's met1 from its edge
 
 LADDER_CELL = "lisfa_flash4_ladder"
 PAD         = 0.38        # metal under a via of a stack, square
@@ -131,21 +135,30 @@ def layout(painter, kit, device_map, counts, name="lisfa_flash4"):
         y = box.top + gap
     column_top = placed[-1][2].top
 
-    # trunks joined across the gaps
+    # trunks joined across the gaps, the shield tied to the first VSS
+    # trunk in each
+    first_vss = left + nm(next(x for net, x, _ in column.TRUNKS if net == "VSS"))
     for (_, lower, below, _), (upper_role, upper, above, _) in zip(placed, placed[1:]):
         for net, x, fed in column.TRUNKS:
             if not fed and not (upper_role.startswith("comparator") and lower.name == flash.COMPARATOR_CELL):
                 continue
             painter.box("met3", vertical(left + nm(x), below.top, above.bottom, nm(TRUNK_WIDTH)))
+        middle = (below.top + above.bottom) // 2
+        painter.box("met3", horizontal(middle, shield_x - width // 2, first_vss, width))
     check_bridges(top, painter, placed, left)
 
-    # ports at the bottom of the clock block and the top of the column
+    # ports at the bottom of the clock block and the top of the column;
+    # the supplies at both ends
     clock_box = placed[0][2]
+    bottom = clock_box.bottom - pin - width // 2
     for place_name, port in BOTTOM_PINS:
         x = left + nm(next(x for net, x, _ in column.TRUNKS if net == place_name))
-        pin_stub(painter, vertical(x, clock_box.bottom - pin, clock_box.bottom, nm(TRUNK_WIDTH)), "met3", port)
+        pin_stub(painter, vertical(x, bottom, clock_box.bottom, nm(TRUNK_WIDTH)), "met3", port)
     clk = pin_box(cells[flash.CLOCK_CELL], painter, "met3", "CLK").transformed(placed[0][3])
-    pin_stub(painter, vertical(clk.center().x, clock_box.bottom - pin, clock_box.bottom, clk.width()), "met3", "CLK")
+    pin_stub(painter, vertical(clk.center().x, bottom, clock_box.bottom, clk.width()), "met3", "CLK")
+    for net in ("VSS", "VDD"):
+        x = left + nm(next(x for name, x, _ in column.TRUNKS if name == net))
+        pin_stub(painter, vertical(x, column_top, column_top + pin, nm(TRUNK_WIDTH)), "met3", net)
     for net in ("VINP", "VINN"):
         x = left + nm(next(x for name, x, _ in column.TRUNKS if name == net))
         pin_stub(painter, vertical(x, column_top, column_top + pin, nm(TRUNK_WIDTH)), "met3", net)
@@ -189,10 +202,10 @@ def layout(painter, kit, device_map, counts, name="lisfa_flash4"):
     painter.box("met3", vertical(vrefp.x, low - width // 2, vrefp.y + nm(PAD) // 2, width))
     pin_stub(painter, horizontal(low, outside, vrefp.x + width // 2, width), "met3", "VREFP")
 
-    # ladder ring tied to the clock block's p+ ring, and the shield
-    # between the tap channel and the column tied to both
+    # ladder ring tied to the shield between the tap channel and the
+    # column, which meets VSS in every gap of the column
     tie_y = clock_box.bottom + nm(TIE_HEIGHT)
-    painter.box("met1", horizontal(tie_y, ladder_box.right - nm(TIE_REACH), clock_box.left + nm(TIE_REACH), nm(TIE_WIDTH)))
+    painter.box("met1", horizontal(tie_y, ladder_box.right - nm(TIE_REACH), shield_x + nm(PAD) // 2, nm(TIE_WIDTH)))
     via(painter, kit, shield_x, tie_y, 1, 3)
     painter.box("met3", vertical(shield_x, tie_y - nm(PAD) // 2, column_top, width))
 
@@ -200,11 +213,10 @@ def layout(painter, kit, device_map, counts, name="lisfa_flash4"):
     # bottom edge, D1 to D15 left to right
     widest = max(box.right for _, _, box, _ in placed)
     out = pin_box(cells[flash.COMPARATOR_CELL], painter, "met3", "OUT")
-    bottom = clock_box.bottom - pin
     for k in range(1, flash.COMPARATORS + 1):
         box, shift = rows[f"comparator{k}"]
         trunk = out.transformed(shift)
-        x = widest + clear + width // 2 + (k - 1) * pitch
+        x = widest + clear + width // 2 + (k - 1) * nm(OUTPUT_PITCH)
         y_out = trunk.center().y
         via(painter, kit, trunk.center().x, y_out, 3, 4)
         via(painter, kit, x, y_out, 3, 4)
