@@ -995,3 +995,106 @@ extracted flash of the commit named in each row.
      - They stay judged on the schematic and are listed.
      - ``one_comparator_high`` and ``one_comparator_low`` with
        ``--schematic``; listed in ``signoff/pending``.
+
+13 Review of the flash layout
+=============================
+
+The flash top cell of Section 12 (``lisfa/quantizer/floorplan.py``, the
+fault patches and entries, at commit 7ce7268) was reviewed by a reviewer
+who had no part in it and got the requirements and the change. It
+extracted the flash with ``signoff extract``, summed couplings from the
+netlist with scratch scripts, ran the kickback bench at ff_cold (5.95 mV)
+and built both fault patches; it ran no LVS, DRC, thresholds or fft
+bench. The rows below give its findings and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - Z1
+     - medium
+     - D1 to D15 ran at 0.70 µm pitch for up to 1.4 mm: 2.52 pF of
+       output wiring, D8 alone 297 fF, 258 fF of it to D7 and D9, about
+       41 µW at tt at the fft tone, where the benches plan 20 fF an
+       output.
+     - The output tracks stand 1.40 µm apart (commit 6268638).
+     - The power row at every corner in ``signoff run``.
+   * - Z2
+     - medium
+     - The flash is extracted with capacitance only, so no bench sees
+       the resistance of its 1.47 mm trunks: about 203 Ω a met3 trunk, a
+       static drop estimated at 21 mV on VDD and 14 mV on VSS at the top
+       comparator from pins at the bottom only, about 43 ps of LATCH
+       skew from bottom to top, and 25 to 192 Ω in the tap tracks
+       against about 2 kΩ of ladder at mid-tap (the reviewer's
+       estimates, 47 mΩ a square).
+     - VDD and VSS are pinned at the top of the column too (commit
+       4a73c43). The capacitance-only extraction is listed with
+       ``lisfa:cell:flash4_sky130`` with these estimates.
+     - None measured; listed.
+   * - Z3
+     - medium
+     - The shield and the ladder's ring hung on one met1 tie to the
+       clock block's p+ ring, and tap 8 has 163 of its 312 fF to the
+       shield; with the tie removed the shield floats and no test fails.
+     - The shield meets the column's first VSS trunk in every gap
+       between cells, and the ladder's ring is tied to the shield only
+       (commit 6268638).
+     - ``tests/test_floorplan.py`` (Z5).
+   * - Z4
+     - medium
+     - ``tap_short_dnl`` has ``fails = "spec:dnl"``, which simulates the
+       dnl row at every corner, where plan Section 9 runs a fault at one
+       named corner: about 50 core-minutes against 15 for all faults of
+       a kit.
+     - None: the issue that asked for the fault names this form. The
+       cost is listed with the faults' share.
+     - ``make bench-times`` in CI.
+   * - Z5
+     - low
+     - With the shield removed every floorplan test passed, and LVS
+       cannot see it, since it is VSS.
+     - A test of the shield's place and height.
+     - ``tests/test_floorplan.py::test_shield_between_taps_and_column``,
+       which fails with the shield's line deleted.
+   * - Z6
+     - low
+     - The two taps of a pair have equal lengths (within 2.1 µm) but not
+       equal surroundings: each left-column tap has about 7 fF more to
+       VSS (tap 4 23.2 fF against tap 12 16.1 fF), and tap 4 to tap 13
+       is 53.7 fF against tap 12 to tap 5 71.7 fF, so a common kick on a
+       pair turns partly differential.
+     - None yet; the met2 runs of the two ladder columns and the pairs'
+       outer neighbours would have to match.
+     - The kickback row (5.90 to 6.70 mV).
+   * - Z7
+     - low
+     - The input trunks have unequal neighbours over the column: VINP to
+       VDD 147.9 fF against VINN to VDD 9.9 fF, VINN to VSS 241.6 fF
+       against VINP to VSS 103.1 fF. With a finite source impedance,
+       supply bounce becomes a differential input; the benches drive
+       the inputs ideally.
+     - None yet; the column table would need the same supply on both
+       sides of the input pair.
+     - None.
+   * - Z8
+     - low
+     - TAP0 and TAP16 carry the port names VREFN and VREFP; the clock
+       trunks run inside the column; VINP and VINN are pinned at the
+       top; the bottom pins ended 0.17 µm inside the cell's edge.
+     - The bottom pins reach the edge (commit 6268638); the rest is
+       described in ``doc/flash_sky130.rst`` Section 8.1.
+     - None.
+   * - Z9
+     - low
+     - The cell's box is about 145,200 µm² against the 30,000 µm²
+       stretch row: about 28,000 µm² stands empty above the ladder and
+       about 9,200 µm² beside the narrower cells.
+     - None yet; a ladder stretched along the column would shorten the
+       tap tracks too.
+     - ``lisfa_flash4.area_um2`` in ``signoff run``.
