@@ -1022,8 +1022,14 @@ bench. The rows below give its findings and what was done.
        output wiring, D8 alone 297 fF, 258 fF of it to D7 and D9, about
        41 µW at tt at the fft tone, where the benches plan 20 fF an
        output.
-     - The output tracks stand 1.40 µm apart (commit 6268638).
-     - The power row at every corner in ``signoff run``.
+     - The output tracks stand 1.40 µm apart (commit 6268638): the
+       outputs' wiring fell from 1,481 to 1,085 fF and D8's from 297 to
+       186 fF. The power did not move: six cycles of the fft stimulus at
+       tt gave 1.0300 mW before and 1.0301 mW after, since neighbouring
+       outputs of a thermometer code switch together and their coupling
+       draws little charge.
+     - The power row at every corner in ``signoff run``; the six-cycle
+       runs were scratch copies of the fft deck.
    * - Z2
      - medium
      - The flash is extracted with capacitance only, so no bench sees
