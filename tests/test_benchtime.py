@@ -86,6 +86,26 @@ def test_summary_read_back(tmp_path):
     assert benchtime.faults(tmp_path / "faults") == {"one_comparator_high": [("thresholds", 2, 96.0, 2.0)]}
 
 
+def test_runs_of_a_spec_fault_counted(tmp_path):
+    # a fault with fails = "spec:dnl" leaves its runs in run/spec
+    fault = tmp_path / "faults" / "tap_short_dnl" / "run"
+    run_folder(fault, "thresholds", "tt", 120.0, 46.5)
+    run_folder(fault, "thresholds", "ss_cold", 180.0, 46.5)
+    assert benchtime.faults(tmp_path / "faults") == {"tap_short_dnl": [("thresholds", 2, 93.0, pytest.approx(5.0))]}
+
+
+def test_spec_fault_run_without_count_refused(tmp_path):
+    fault = tmp_path / "faults" / "tap_short_dnl" / "run"
+    run_folder(fault, "thresholds", "tt", 120.0, said="ngspice output\n")
+    with pytest.raises(benchtime.BenchTimeError, match="no cycle count"):
+        benchtime.faults(tmp_path / "faults")
+
+
+def test_lvs_fault_without_runs_left_out(tmp_path):
+    (tmp_path / "faults" / "tap_short_lvs" / "run").mkdir(parents=True)
+    assert benchtime.faults(tmp_path / "faults") == {}
+
+
 # ── unreadable input ─────────────────────────────────────────
 
 def test_missing_folder(tmp_path, capsys):

@@ -84,9 +84,10 @@ def summary(found):
 
 def faults(folder):
     """{fault: [(bench, runs, count, core-minutes)]} from the summary
-    lines that each fault's command printed into its log; the clean
-    runs that signoff makes of a command are named 'clean'. A fault
-    whose command runs no bench has an empty list."""
+    lines that each fault's command printed into its log, and from the
+    run folders of a fault that re-runs a row itself (fails = "spec:ROW");
+    the clean runs that signoff makes of a command are named 'clean'. A
+    fault whose command runs no bench has an empty list."""
     folder = Path(folder)
     found = {}
     if not folder.is_dir():
@@ -99,6 +100,10 @@ def faults(folder):
                        for bench, count, cycles, _, minutes in SUMMARY.findall(text)]
         if len(said) != len(found[name]):
             raise BenchTimeError(f"{log} has a bench time line that can't be read")
+    for spec in sorted(folder.glob("*/run/spec")):
+        if any(spec.glob("*/*/run.sp")):
+            name = spec.parent.parent.name
+            found[name] = [(bench, *totals(corners)[:2], totals(corners)[3]) for bench, corners in sorted(runs(spec).items())]
     return found
 
 
