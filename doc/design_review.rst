@@ -1056,11 +1056,14 @@ bench. The rows below give its findings and what was done.
      - medium
      - ``tap_short_dnl`` has ``fails = "spec:dnl"``, which simulates the
        dnl row at every corner, where plan Section 9 runs a fault at one
-       named corner: about 50 core-minutes against 15 for all faults of
-       a kit.
+       named corner: 74.1 core-minutes for five thresholds runs in the
+       two-core ``.ci/run`` of commit aa55097, against 15 for all faults
+       of a kit. It caught the short at every corner (DNL 1.0001 to
+       1.0157 LSB).
      - None: the issue that asked for the fault names this form. The
-       cost is listed with the faults' share.
-     - ``make bench-times`` in CI.
+       cost is listed with the faults' share, and ``make bench-times``
+       now counts a fault's own run folders.
+     - ``make bench-times`` in CI; ``tests/test_benchtime.py``.
    * - Z5
      - low
      - With the shield removed every floorplan test passed, and LVS
