@@ -103,7 +103,10 @@ def faults(folder):
     for spec in sorted(folder.glob("*/run/spec")):
         if any(spec.glob("*/*/run.sp")):
             name = spec.parent.parent.name
-            found[name] = [(bench, *totals(corners)[:2], totals(corners)[3]) for bench, corners in sorted(runs(spec).items())]
+            found[name] = []
+            for bench, corners in sorted(runs(spec).items()):
+                count, cycles, _, minutes = totals(corners)
+                found[name].append((bench, count, cycles, minutes))
     return found
 
 

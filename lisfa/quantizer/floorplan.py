@@ -37,7 +37,7 @@ CHANNEL_CLEAR = 1.00      # a channel's outer tracks to the cells beside it
 TAP_OFFSET    = 0.70      # tap via above (left column) or below (right) the strap centre
 WIRE          = 0.30      # met2 from a tap to its track
 PIN_LENGTH    = 2.00      # port stubs beyond the cells
-TIE_WIDTH     = 0.50      # met1 from the ladder's ring to the clock's
+TIE_WIDTH     = 0.50      # met1 from the ladder's ring to the shield
 TIE_HEIGHT    = 3.00      # above the bottom of the clock block
 TIE_REACH     = 0.35      # into the ladder ring's met1 from its edge
 
@@ -137,7 +137,7 @@ def layout(painter, kit, device_map, counts, name="lisfa_flash4"):
 
     # trunks joined across the gaps, the shield tied to the first VSS
     # trunk in each
-    first_vss = left + nm(next(x for net, x, _ in column.TRUNKS if net == "VSS"))
+    first_vss = left + place_of("VSS")
     for (_, lower, below, _), (upper_role, upper, above, _) in zip(placed, placed[1:]):
         for net, x, fed in column.TRUNKS:
             if not fed and not (upper_role.startswith("comparator") and lower.name == flash.COMPARATOR_CELL):
@@ -152,15 +152,12 @@ def layout(painter, kit, device_map, counts, name="lisfa_flash4"):
     clock_box = placed[0][2]
     bottom = clock_box.bottom - pin - width // 2
     for place_name, port in BOTTOM_PINS:
-        x = left + nm(next(x for net, x, _ in column.TRUNKS if net == place_name))
+        x = left + place_of(place_name)
         pin_stub(painter, vertical(x, bottom, clock_box.bottom, nm(TRUNK_WIDTH)), "met3", port)
     clk = pin_box(cells[flash.CLOCK_CELL], painter, "met3", "CLK").transformed(placed[0][3])
     pin_stub(painter, vertical(clk.center().x, bottom, clock_box.bottom, clk.width()), "met3", "CLK")
-    for net in ("VSS", "VDD"):
-        x = left + nm(next(x for name, x, _ in column.TRUNKS if name == net))
-        pin_stub(painter, vertical(x, column_top, column_top + pin, nm(TRUNK_WIDTH)), "met3", net)
-    for net in ("VINP", "VINN"):
-        x = left + nm(next(x for name, x, _ in column.TRUNKS if name == net))
+    for net in ("VSS", "VDD", "VINP", "VINN"):
+        x = left + place_of(net)
         pin_stub(painter, vertical(x, column_top, column_top + pin, nm(TRUNK_WIDTH)), "met3", net)
 
     # taps: met2 from each strap to its track, met3 up the channel, met4
@@ -224,6 +221,11 @@ def layout(painter, kit, device_map, counts, name="lisfa_flash4"):
         pin_stub(painter, vertical(x, bottom, y_out + nm(PAD) // 2, width), "met3", f"D{k}",
                  vertical(x, bottom, bottom + pin // 2, width))
     return top
+
+
+def place_of(net):
+    """The first column place of net from the cells' left edge, nm."""
+    return nm(next(x for name, x, _ in column.TRUNKS if name == net))
 
 
 def pin_stub(painter, box, metal, net, pin=None):
