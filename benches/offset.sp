@@ -1,10 +1,11 @@
-LISFA comparator offset at mid-scale and +7 LSB references
+LISFA clocked comparator offset at mid-scale and +7 LSB references
 * ──────────────────────────────────────────────────────────────
-* offset.sp   threshold search of one mismatch sample
+* offset.sp   clocked threshold search of one mismatch sample
 * ──────────────────────────────────────────────────────────────
 
-.param tap_top    = {vrefn + 15 * (vrefp - vrefn) / 16}
-.param tap_bottom = {vrefn + (vrefp - vrefn) / 16}
+.param period  = {1 / fclk}
+.param first   = {period / 2}
+.param ramp    = 5n
 
 * supplies and bias
 vdd      vdd     0   {vdd}
@@ -13,235 +14,173 @@ ibias    vdd     ibias  10u
 xbias    ibias   vbp  vcmo  vdd  vss  lisfa_bias
 
 * corner values read back in the control script
+vperiod  period  0   {period}
 vlsb     lsb     0   {lsb}
-vtop     top     0   {tap_top}
-vbottom  bottom  0   {tap_bottom}
 
-* inputs about the common mode, apart by the difference vdiff
-vcommon  common  0   {vcm}
-vdiff    diff    0   0
-einp     vinp    common  diff  0   0.5
-einn     vinn    common  diff  0  -0.5
+* ladder between the references, as in the flash
+vrefp    tap16   0   {vrefp}
+vrefn    tap0    0   {vrefn}
+xladder  tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
++        tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 vss  lisfa_ladder
 
-* references and clock
-vrefp    refp    0   {vcm}
-vrefn    refn    0   {vcm}
-vclk     clk     0   pulse(0 {vdd} 0.1n 100p 100p 10n 40n)
+* The comparator's references are taps 8 and 8 in the mid-scale
+* search, and taps 15 and 1 in the +7 LSB search.
+rrefp_mid  refp  tap8   1
+rrefn_mid  refn  tap8   1
+rrefp_top  refp  tap15  1e12
+rrefn_top  refn  tap1   1e12
 
+* clock, rising at n - 1/2 periods and falling at n periods
+vclk     clk     0   pulse(0 {vdd} {first - 50p} 100p 100p {period / 2 - 100p} {period})
 xclock   clk     latch  isolate  equalizeb  vdd  vss  lisfa_clock
+
+* Pin load of the other fourteen comparators of the flash and its
+* column wiring on the clock lines. One extracted comparator takes
+* 26.0, 26.5 and 18.5 fF of LATCH, ISOLATE and EQUALIZEB charge per
+* rising edge at ss_hot and at ff_cold alike (charge over VDD, within
+* 2%); the column adds 2, 5 and 1 fF. The bias nets carry this
+* comparator alone: the other fourteen kick them in phase with it, which
+* their pin capacitance alone would not show.
+cload_latch     latch      0   366f
+cload_isolate   isolate    0   376f
+cload_equalize  equalizeb  0   260f
+
+* Ramp windows of 5 ns after each falling edge, of unit area per
+* ramp; the trial input moves only inside them.
+vwindow  window  0   pulse(0 1 {period - 10p} 10p 10p {ramp - 10p} {period})
+
+* Successive approximation. Falling edge n applies the decision of
+* rising edge n - 1, from edge 2 up to edge v(final): a step of
+* v(step) at edge 2, halving at each edge after. Rising edge 0 is a
+* first decision at the starting input, and is not used.
+vstep    step    0   64m
+vfinal   final   0   11
+
+* trial input in volts, as the charge on 1 F
+ctrial   trial   0   1
+rtrial   trial   0   1e12
+btrial   0   trial   i = v(window) / {ramp} * (v(edge) >= 2 && v(edge) <= v(final)
++                        ? -v(sense) * v(step) * pow(2, 2 - v(edge)) : 0)
+bedge    edge    0   v = floor(time / {period} + 0.25)
+bsense   sense   0   v = tanh((v(out) - v(vdd) / 2) * 100)
+
+* inputs about the common mode, apart by the start plus the trial
+vcommon  common  0   {vcm}
+vstart   start   0   0
+btrial_input  difference  0  v = v(start) + v(trial)
+einp     vinp    common  difference  0   0.5
+einn     vinn    common  difference  0  -0.5
+
+* comparator under test
 xdut     vinp vinn refp refn latch isolate equalizeb ibias vbp vcmo out outb vdd vss  lisfa_comparator
 cout     out     0   20f
 coutb    outb    0   20f
 
 * Direct Newton iteration failed on most operating points at every
-* corner tried, so each transient starts at once with gmin stepping.
+* corner tried, so the transient starts at once with gmin stepping.
 .option noopiter gminfactor=5
 
 .control
 set num_threads=1
 
-* Each tran opens a new plot, so values that must outlive it are kept
-* as shell variables and turned back into vectors where needed.
-let value = @vcommon[dc]
-set common = "$&value"
+* corner values
+let value = @vperiod[dc]
+set period = "$&value"
 let value = @vlsb[dc]
 set lsb = "$&value"
-let value = @vtop[dc]
-set top = "$&value"
-let value = @vbottom[dc]
-set bottom = "$&value"
 let value = @vdd[dc]
 set supply = "$&value"
-set transients = 0
-set mid_found  = 0
-set slope      = 0
 
-* case 0 at mid scale, case 1 at the +7 LSB pair
+set cycles = 0
+set voided = 0
+set mid_found = 0
+
+* case 0: mid-scale, ten decisions of 64 mV down to 0.125 mV from the
+* ideal; case 1: the +7 LSB pair, eight decisions of 16 mV down to
+* 0.125 mV from the mid-scale threshold plus 7 LSB
 foreach case 0 1
   if $case = 0
-    set ideal = 0
-    alter vrefp dc = $common
-    alter vrefn dc = $common
+    set final = 11
+    set step  = 0.064
+    let value = 0
   else
-    let value = 7 * $lsb
-    set ideal = "$&value"
-    alter vrefp dc = $top
-    alter vrefn dc = $bottom
+    set final = 9
+    set step  = 0.016
+    let value = $mid_found + 7 * $lsb
+    alter rrefp_mid = 1e12
+    alter rrefn_mid = 1e12
+    alter rrefp_top = 1
+    alter rrefn_top = 1
+  end
+  set start = "$&value"
+  alter vstep  dc = $step
+  alter vfinal dc = $final
+  alter vstart dc = $start
+  let finish = $final * $period
+  tran 0.5n $&finish
+
+  * a transient that stopped early has lost decisions
+  let reached = time[length(time) - 1]
+  let value = $cycles + reached / $period
+  set cycles = "$&value"
+  if reached < finish * 0.999999
+    echo "offset: case $case stopped at $&reached s"
+    set voided = 1
   end
 
-  * first trial at the ideal, or at the mid-scale threshold for the top
-  * pair, which then also takes the slope of the mid-scale search
-  set centre = $ideal
-  set reach  = 0.003125
-  if $case = 1
-    if $mid_found = 1
-      let value = $ideal + $mid_shift
-      set centre = "$&value"
-      set reach  = 0.000375
-    else
-      set slope = 0
+  * Each decision applied must be a full logic level at the falling
+  * edge that applies it, and the last one at the end.
+  let edge = 2
+  while edge <= $final
+    let moment = edge * $period - 0.5n
+    meas tran level find v(out) at=$&moment
+    if level > 0.1 * $supply
+      if level < 0.9 * $supply
+        echo "offset: case $case no decision before edge $&edge, OUT at $&level V"
+        set voided = 1
+      end
     end
+    let edge = edge + 1
   end
 
-  set trial        = $centre
-  set low_known    = 0
-  set high_known   = 0
-  set low_end      = 0
-  set high_end     = 0
-  set low_level    = 0
-  set high_level   = 0
-  set width_before = 1
-  set width_last   = 1
-  set trials       = 0
-  set found        = 0
-  set beyond       = 0
-  set stalled      = 0
+  * The threshold is the last trial moved by the last decision, one
+  * step of 0.125 mV. It is read against the references just before
+  * the last rising edge.
+  let moment = $final * $period - 0.5n
+  meas tran last_trial find v(trial) at=$&moment
+  meas tran last_sense find v(sense) at=$&moment
+  let moment = ($final - 0.5) * $period - 0.2n
+  meas tran pair_p find v(refp) at=$&moment
+  meas tran pair_n find v(refn) at=$&moment
+  let last_step = $step * 2 ^ (2 - $final)
+  let reach     = $step * 2 - last_step
+  let moved     = last_trial - last_sense * last_step
+  let found     = $start + moved
+  let offset    = (found - (pair_p - pair_n)) * 1000
+  echo "offset: case $case threshold $&found V, reference pair $&pair_p $&pair_n V"
 
-  * Each trial is a transient from a fresh operating point at the input
-  * under test, as neutral a history as there is. The StrongARM's XP -
-  * XN at 2.3 ns, 2.2 ns after the rising CLK edge, is the spread, and
-  * its sign the decision; XN falls first when the input is above the
-  * threshold, before the output latch has switched. The spread nears
-  * the supply as a tanh does, so atanh(spread / VDD), the level, is
-  * close to linear in the input over several millivolts.
-  while $found = 0
-    alter vdiff dc = $trial
-    tran 50p 2.3n 0 50p
-    let value = v(xdut.xp)[length(time) - 1] - v(xdut.xn)[length(time) - 1]
-    set spread = "$&value"
-    destroy all
-    let ratio = $spread / $supply
-    if ratio > 0.999
-      let ratio = 0.999
-    end
-    if ratio < -0.999
-      let ratio = -0.999
-    end
-    let value = atanh(ratio)
-    set level = "$&value"
-    let value = $transients + 1
-    set transients = "$&value"
-    let value = $trials + 1
-    set trials = "$&value"
-
-    let value = $spread
-    if value > 0
-      set high_end    = $trial
-      set high_level  = $level
-      set high_known  = 1
-      set moved       = 1
-    else
-      set low_end     = $trial
-      set low_level   = $level
-      set low_known   = 1
-      set moved       = 0
-    end
-
-    * a search still open after 40 trials ends without a threshold
-    set bracketed = 0
-    if $low_known = 1
-      if $high_known = 1
-        set bracketed = 1
-      end
-    end
-    if $trials >= 40
-      set found     = 1
-      set stalled   = 1
-      set bracketed = 2
-    end
-
-    * Bracket: done under 0.1 mV. Otherwise the next trial lies 20 uV
-    * past the zero of the straight line through both edges' levels,
-    * on the side of the edge that did not just move, so that a good
-    * estimate closes the bracket in two trials. A bracket not halved
-    * in two trials is bisected instead.
-    if $bracketed = 1
-      let width = $high_end - $low_end
-      if width < 1e-4
-        set found = 1
-      else
-        let value = ($high_level - $low_level) / width
-        set slope = "$&value"
-        let next = ($low_end + $high_end) / 2
-        if width <= $width_before / 2
-          let next = $low_end + width * $low_level / ($low_level - $high_level)
-          if $moved = 0
-            let next = next + 20u
-          else
-            let next = next - 20u
-          end
-          if next < $low_end + width / 64
-            let next = $low_end + width / 64
-          end
-          if next > $high_end - width / 64
-            let next = $high_end - width / 64
-          end
-        end
-        set trial        = "$&next"
-        set width_before = $width_last
-        set width_last   = "$&width"
-      end
-    end
-
-    * One side only: the next trial lies 20 uV past the zero estimated
-    * from the slope once, else one reach further out, the reach
-    * doubling each time. No trial lies beyond one LSB from the ideal,
-    * and a decision there on the same side ends the search.
-    if $bracketed = 0
-      let side = 1
-      if $high_known = 1
-        let side = -1
-      end
-      let estimated = 0
-      let value = $slope
-      if value > 0
-        let next      = $trial - $level / $slope + side * 20u
-        let estimated = 1
-      end
-      set slope = 0
-      if estimated = 0
-        let next  = $trial + side * $reach
-        let value = 2 * $reach
-        set reach = "$&value"
-      end
-      if side * (next - $trial) < 20u
-        let next = $trial + side * 20u
-      end
-      if side * (next - $ideal) > $lsb
-        let next = $ideal + side * $lsb
-      end
-      let value = side * ($trial - $ideal)
-      if value >= $lsb * 0.999999
-        set found  = 1
-        set beyond = 1
-      end
-      set trial = "$&next"
-    end
-  end
-
-  * a threshold beyond one LSB is left unprinted
-  if $stalled = 1
-    set beyond = 1
-    echo "offset: case $case not bracketed to 0.1 mV in $trials transients"
-  end
-  if $beyond = 0
-    let threshold = ($low_end + $high_end) / 2
-    let offset    = (threshold - $ideal) * 1000
+  * Mid-scale: the search reaches 127.9 mV, and a threshold beyond one
+  * LSB is left unprinted. +7 LSB: a threshold at the edge of the
+  * 31.9 mV search is left unprinted.
+  if $voided = 0
     if $case = 0
-      set mid_found = 1
-      let value = threshold - $ideal
-      set mid_shift = "$&value"
-      echo "mid_mv = $&offset"
+      if abs(found) < $lsb
+        set mid_found = "$&found"
+        echo "mid_mv = $&offset"
+      else
+        echo "offset: mid-scale threshold outside one LSB"
+      end
     else
-      echo "top_mv = $&offset"
-    end
-  else
-    if $stalled = 0
-      echo "offset: threshold outside the bracket of one LSB"
+      if abs(moved) < reach - last_step
+        echo "top_mv = $&offset"
+      else
+        echo "offset: +7 LSB threshold at the edge of the search"
+      end
     end
   end
+  destroy all
 end
 
-echo "offset: $transients transients"
+echo "offset: $cycles cycles"
 .endc
 .end

@@ -15,9 +15,14 @@ from lisfa.quantizer.harness import run
 PORTS = " ".join(comparator.PORTS)
 WIDTH = 1e-4                     # widest final offset bracket, V
 
+# Resistor ladder of sixteen 600 ohm segments, about the extracted
+# ladder's 9.6 kohm
+LADDER = ("\n.subckt lisfa_ladder " + " ".join(f"TAP{k}" for k in range(17)) + " VSS\n"
+          + "".join(f"rsegment{k} TAP{k - 1} TAP{k} 600\n" for k in range(1, 17)) + ".ends\n")
+
 # Dummy bias and clock for the behavioural comparators, which ignore
 # the bias; LATCH follows CLK without delay
-BIAS = """
+BIAS = LADDER + """
 .subckt lisfa_bias IBIAS VBP VCMO VDD VSS
 rbias IBIAS VSS 10k
 rload VBP VSS 1meg
@@ -82,15 +87,31 @@ def sized(offset_mv=0.0, split=False):
         assert found == 1
         text = text.replace(".ENDS", f"v{device} {sense} {value}m\n.ENDS", 1)
     return (text + netlist.write(bias.netlist("lisfa_bias", counts), units, kit)
-            + netlist.write(clock.netlist("lisfa_clock"), units, kit))
+            + netlist.write(clock.netlist("lisfa_clock"), units, kit) + LADDER)
 
 
 # ── offset bench ──────────────────────────────────────────────
+
+STEP = 0.125                     # last search step, mV
+
 
 def transients(output, bench):
     found = re.findall(rf"^{bench}: (\d+) transients$", output, re.M)
     assert len(found) == 1
     return int(found[0])
+
+
+def cycles(output):
+    found = re.findall(r"^offset: (\S+) cycles$", output, re.M)
+    assert len(found) == 1
+    return float(found[0])
+
+
+def shifted(offset_mv, gain=0.0):
+    """The behavioural comparator with its threshold offset_mv above the
+    ideal, plus gain times the reference difference."""
+    return behavioural(0.5e-9).replace("- v(refp) + v(refn)) > 0",
+                                       f"- v(refp) + v(refn) - {offset_mv / 1e3} - {gain} * (v(refp) - v(refn))) > 0")
 
 
 @pytest.fixture(scope="module")
@@ -100,62 +121,67 @@ def plain(tmp_path_factory):
 
 
 def test_offset_reads_a_series_source(tmp_path, plain):
-    shifted, _ = run("benches/offset.sp", sized(7.0), tmp_path)
-    assert shifted["mid_mv"] - plain["mid_mv"] == pytest.approx(7.00, abs=1e3 * WIDTH)
+    moved, _ = run("benches/offset.sp", sized(7.0), tmp_path)
+    assert moved["mid_mv"] - plain["mid_mv"] == pytest.approx(7.00, abs=2 * STEP)
 
 
-@pytest.mark.parametrize("offset_mv", [15.0, -40.0])
-def test_offset_finds_a_series_source_past_the_first_reach(tmp_path, plain, offset_mv):
-    # Past the first reach of 3.125 mV, and past 12.8 and 25 mV, where a
-    # fixed bracket would clamp it, on either side
-    shifted, output = run("benches/offset.sp", sized(offset_mv), tmp_path)
-    assert shifted["mid_mv"] - plain["mid_mv"] == pytest.approx(offset_mv, abs=1e3 * WIDTH)
-    assert 2 <= transients(output, "offset") <= 40
+@pytest.mark.parametrize("offset_mv", [-40.0, 70.0])
+def test_offset_reads_a_series_source_far_out(tmp_path, plain, offset_mv):
+    moved, output = run("benches/offset.sp", sized(offset_mv), tmp_path)
+    assert moved["mid_mv"] - plain["mid_mv"] == pytest.approx(offset_mv, abs=2 * STEP)
+    assert cycles(output) == pytest.approx(20)
 
 
 def test_offset_reads_a_split_source_at_the_top(tmp_path, plain):
     # At the top pair the low pair has less gain, so a source on one
     # input reads low; split over both inputs it reads in full.
-    shifted, _ = run("benches/offset.sp", sized(7.0, split=True), tmp_path)
-    assert shifted["top_mv"] - plain["top_mv"] == pytest.approx(7.00, abs=1e3 * WIDTH)
+    moved, _ = run("benches/offset.sp", sized(7.0, split=True), tmp_path)
+    assert moved["top_mv"] - plain["top_mv"] == pytest.approx(7.00, abs=2 * STEP)
 
 
-def test_offset_reads_a_behavioural_threshold(tmp_path):
-    cells = behavioural(0.5e-9).replace("- v(refp) + v(refn)) > 0", "- v(refp) + v(refn) - 0.007) > 0")
-    figures, output = run("benches/offset.sp", cells, tmp_path, models=False)
-    assert figures["mid_mv"] == pytest.approx(7.00, abs=1e3 * WIDTH / 2)
-    assert figures["top_mv"] == pytest.approx(7.00, abs=1e3 * WIDTH / 2)
-    assert 2 <= transients(output, "offset") <= 40
-
-
-@pytest.mark.parametrize("offset_mv", [7.0, 40.0, -40.0])
-def test_offset_beyond_the_first_reach(tmp_path, offset_mv):
-    # The top pair's threshold sits 4.9 mV above the mid-scale one,
-    # past its first reach of 0.375 mV; 40 mV takes four doublings of
-    # the mid-scale reach of 3.125 mV
-    shifted = f"- v(refp) + v(refn) - {offset_mv / 1e3} - 0.008 * (v(refp) - v(refn))) > 0"
-    cells = behavioural(0.5e-9).replace("- v(refp) + v(refn)) > 0", shifted)
-    figures, _ = run("benches/offset.sp", cells, tmp_path, models=False)
-    assert figures["mid_mv"] == pytest.approx(offset_mv, abs=1e3 * WIDTH / 2)
-    assert figures["top_mv"] == pytest.approx(offset_mv + 4.9, abs=1e3 * WIDTH / 2)
-
-
-@pytest.mark.parametrize("offset_mv", [87.0, -87.0])
-def test_offset_just_inside_one_lsb(tmp_path, offset_mv):
-    shifted = f"- v(refp) + v(refn) - {offset_mv / 1e3}) > 0"
-    cells = behavioural(0.5e-9).replace("- v(refp) + v(refn)) > 0", shifted)
-    figures, _ = run("benches/offset.sp", cells, tmp_path, models=False)
-    assert figures["mid_mv"] == pytest.approx(offset_mv, abs=1e3 * WIDTH / 2)
-    assert figures["top_mv"] == pytest.approx(offset_mv, abs=1e3 * WIDTH / 2)
+@pytest.mark.parametrize("offset_mv", [7.0, -40.0, 87.0, -87.0])
+def test_offset_reads_a_behavioural_threshold(tmp_path, offset_mv):
+    figures, output = run("benches/offset.sp", shifted(offset_mv), tmp_path, models=False)
+    assert figures["mid_mv"] == pytest.approx(offset_mv, abs=STEP)
+    assert figures["top_mv"] == pytest.approx(offset_mv, abs=STEP)
+    assert cycles(output) == pytest.approx(20)
 
 
 @pytest.mark.parametrize("offset_mv", [88.0, -88.0, 100.0])
-def test_offset_outside_the_bracket_prints_nothing(tmp_path, offset_mv):
-    shifted = f"- v(refp) + v(refn) - {offset_mv / 1e3}) > 0"
-    cells = behavioural(0.5e-9).replace("- v(refp) + v(refn)) > 0", shifted)
+def test_offset_outside_one_lsb_prints_nothing(tmp_path, offset_mv):
+    figures, output = run("benches/offset.sp", shifted(offset_mv), tmp_path, models=False)
+    assert "mid_mv" not in figures and "top_mv" not in figures
+    assert "mid-scale threshold outside one LSB" in output
+
+
+@pytest.mark.parametrize("gain", [0.05, -0.05])
+def test_offset_top_just_inside_its_search(tmp_path, gain):
+    # 0.05 of the 612.5 mV pair is 30.6 mV from the mid-scale threshold,
+    # inside the +7 LSB search's 31.75 mV
+    figures, _ = run("benches/offset.sp", shifted(3.0, gain), tmp_path, models=False)
+    assert figures["mid_mv"] == pytest.approx(3.0, abs=STEP)
+    assert figures["top_mv"] == pytest.approx(3.0 + gain * 612.5, abs=STEP)
+
+
+@pytest.mark.parametrize("gain", [0.053, -0.053])
+def test_offset_top_past_its_search_prints_nothing(tmp_path, gain):
+    figures, output = run("benches/offset.sp", shifted(3.0, gain), tmp_path, models=False)
+    assert figures["mid_mv"] == pytest.approx(3.0, abs=STEP)
+    assert "top_mv" not in figures
+    assert "+7 LSB threshold at the edge of the search" in output
+
+
+def test_offset_without_a_decision_voids(tmp_path):
+    # OUT held at half the supply is no decision
+    cells = behavioural(0.5e-9).replace("bout out 0 v = v(vdd) * v(ramp)", "bout out 0 v = v(vdd) / 2")
     figures, output = run("benches/offset.sp", cells, tmp_path, models=False)
     assert "mid_mv" not in figures and "top_mv" not in figures
-    assert output.count("outside the bracket") == 2
+    assert "no decision before edge 2" in output
+
+
+def test_offset_of_a_reversed_comparator_voids(tmp_path):
+    figures, output = run("benches/offset.sp", behavioural(0.5e-9, polarity=-1), tmp_path, models=False)
+    assert "mid_mv" not in figures and "top_mv" not in figures
 
 
 # ── decision bench ────────────────────────────────────────────
