@@ -30,9 +30,10 @@ export SIGNOFF_JOBS
 SIZING_MISSES  := --listed-miss "full scale"
 LOADED_MISSES  :=
 HISTORY_MISSES :=
+PHASES_MISSES  := --listed-miss ff_cold:lead --listed-miss ss_hot:on
 
 .PHONY: all venv build test signed-off checked pytest signoff sizing sizing-write loaded offset-mc check-rings check-pins \
-        check-ladder check-wiring check-switching history-extracted mismatch-cases bench-times fault-row settings-proof flash-proof \
+        check-ladder check-wiring check-switching history-extracted clock-phases mismatch-cases bench-times fault-row settings-proof flash-proof \
         flash-estimate tables bench-generate clean
 
 # ── build ─────────────────────────────────────────────────────
@@ -64,7 +65,7 @@ signed-off: signoff
 	$(PY) -m lisfa.checks.benchtime
 
 # The checks that need no sign-off run
-checked: pytest sizing loaded settings-proof history-extracted
+checked: pytest sizing loaded settings-proof history-extracted clock-phases
 
 pytest: build
 	$(PY) -m pytest -q
@@ -123,6 +124,16 @@ fault-row:
 	    || status=$$?; \
 	$(PY) -m lisfa.checks.benchtime --summary build/signoff/$(basename $(notdir $(CONFIG))).sim.$(BENCH)/spec || status=1; \
 	exit $$status
+
+# ── clock phases in the extracted flash ───────────────────────
+# The phases bench at every corner on the extracted flash, judged by
+# lisfa.checks.phases.
+clock-phases: build
+	@PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim $(CONFIG) phases -j $(LOCAL_JOBS) \
+	    --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out build/phases > build/phases.log 2>&1 \
+	    || { echo "phases: signoff sim exited $$?; see build/phases.log"; exit 1; }
+	$(PY) -m lisfa.checks.benchtime --summary build/phases/spec
+	$(PY) -m lisfa.checks.phases build/phases/spec/phases $(PHASES_MISSES)
 
 # ── history on the extracted comparator ───────────────────────
 # The history bench at every corner on the extracted comparator, bias

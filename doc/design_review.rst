@@ -1107,3 +1107,26 @@ bench. The rows below give its findings and what was done.
      - None yet; a ladder stretched along the column would shorten the
        tap tracks too.
      - ``lisfa_flash4.area_um2`` in ``signoff run``.
+
+14 Faults found after extraction
+================================
+
+The row below records a fault that the project's benches missed until
+the comparator was clocked by the laid-out clock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - E1
+     - high
+     - Laid-out clock ended equalising 15.4 ns after the falling edge at
+       ss_hot; clocked offset -33.6 to 23.9 mV.
+     - DA precharged through K1, logic inverter, 42 µm resistor: 5.9 to
+       9.6 ns.
+     - Offset rows; ``make clock-phases``.

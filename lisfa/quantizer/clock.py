@@ -16,8 +16,10 @@ PORTS = ["CLK", "LATCH", "ISOLATE", "EQUALIZEB", "VDD", "VSS"]
 # four gates before the StrongARM tail turns on and close three gates
 # after its reset, which leaves room for the skew of the clock lines.
 # EQUALIZEB is low from two gates after the falling edge until an RC
-# copy of CLK crosses the threshold of a long-channel inverter, 6.4 to
-# 9.4 ns later over the corners, which covers the 5 ns input ramp.
+# copy of CLK crosses the threshold of a logic inverter, 5.9 to 9.6 ns
+# later over the corners in the extracted flash, which covers the 5 ns
+# input ramp. A PMOS on K1 charges the copy to VDD while CLK is high,
+# so the delay does not follow the length of the high phase.
 DEVICES = [
     # device          role       d            g          s       b      units
     ("stage_1_n",     "logic_n", "K1",        "CLK",     "VSS",  "VSS",  3),
@@ -47,8 +49,9 @@ DEVICES = [
     ("isolate_na",    "logic_n", "ISOLATE",   "K1",      "IX",   "VSS",  4),
     ("isolate_nb",    "logic_n", "IX",        "K11",     "VSS",  "VSS",  4),
     ("delay_cap",     "gate_cap", "VSS",      "DA",      "VSS",  "VSS",  1),
-    ("delay_1_n",     "delay_n", "DB",        "DA",      "VSS",  "VSS",  1),
-    ("delay_1_p",     "delay_p", "DB",        "DA",      "VDD",  "VDD",  1),
+    ("delay_reset",   "logic_p", "DA",        "K1",      "VDD",  "VDD",  1),
+    ("delay_1_n",     "logic_n", "DB",        "DA",      "VSS",  "VSS",  1),
+    ("delay_1_p",     "logic_p", "DB",        "DA",      "VDD",  "VDD",  2),
     ("delay_2_n",     "logic_n", "DS",        "DB",      "VSS",  "VSS",  1),
     ("delay_2_p",     "logic_p", "DS",        "DB",      "VDD",  "VDD",  2),
     ("equalize_pa",   "logic_p", "EQUALIZEB", "K1",      "VDD",  "VDD",  4),
@@ -73,8 +76,8 @@ def netlist(name):
 
 
 # ── floorplan ─────────────────────────────────────────────────
-# One p+ ring holds the RC resistor with the long-channel NMOS beside
-# it, and above them the logic NMOS; the n+ ring holds the PMOS. Each
+# One p+ ring holds the RC resistor with the delay inverter's NMOS
+# beside it, and above them the logic NMOS; the n+ ring holds the PMOS. Each
 # NMOS block sits under the PMOS block of the same gates, left to right
 # the isolation gate, the equalising gate, the latch driver, the chain
 # and the delay inverter, so that one trunk reaches the tracks of a net
@@ -101,7 +104,7 @@ FLOORPLAN = [
                            + "stage_9_p stage_9_p stage_10_p stage_10_p",)),
          Block("chain_p", ("stage_1_p " * 6 + "stage_2_p stage_2_p stage_3_p stage_3_p "
                            "stage_4_p stage_4_p stage_5_p stage_5_p",)),
-         Block("delay_p", ("delay_1_p",))),
+         Block("delay_p", ("delay_reset delay_1_p delay_1_p",))),
     )),
 ]
 
