@@ -64,6 +64,23 @@ def test_bench_that_prints_nothing(tmp_path, monkeypatch):
         loaded.one("kickback", 0.0, ["lisfa_flash4"], dict(TT, name="tt"), tmp_path / "runs")
 
 
+def test_wrong_decision_misses(tmp_path, monkeypatch):
+    monkeypatch.setattr(loaded, "run", lambda deck, cells, folder, corner:
+                        ({}, "decision: case 1 sign 1 wrong or missing\n"))
+    monkeypatch.setattr(loaded, "cells", lambda names, capacitance, folder: "")
+    value = loaded.one("decision", 1e-13, ["lisfa_comparator"], dict(TT, name="tt"), tmp_path)
+    assert value == float("inf")
+    rows, passed = loaded.judge({("decision", 1e-13, "tt"): value})
+    assert not passed
+
+
+def test_decision_void_otherwise_is_an_error(tmp_path, monkeypatch):
+    monkeypatch.setattr(loaded, "run", lambda deck, cells, folder, corner: ({}, "decision: threshold not found\n"))
+    monkeypatch.setattr(loaded, "cells", lambda names, capacitance, folder: "")
+    with pytest.raises(loaded.LoadedError, match="printed no decision_ns"):
+        loaded.one("decision", 1e-13, ["lisfa_comparator"], dict(TT, name="tt"), tmp_path)
+
+
 def test_corners_from_the_limits():
     names = [corner["name"] for corner in loaded.corners()]
     assert names == ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]

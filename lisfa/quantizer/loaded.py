@@ -3,6 +3,7 @@
 # ──────────────────────────────────────────────────────────────
 
 import argparse
+import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -58,9 +59,12 @@ def one(bench, capacitance, names, corner, folder):
     figure = TARGETS[bench][0]
     tag = f"{bench}_{corner['name']}_{round(capacitance * 1e15)}f"
     try:
-        figures, _ = run(f"benches/{bench}.sp", cells(names, capacitance, SPICE), Path(folder) / tag, corner)
+        figures, output = run(f"benches/{bench}.sp", cells(names, capacitance, SPICE), Path(folder) / tag, corner)
     except HarnessError as error:
         raise LoadedError(f"{tag}: {error}")
+    # a wrong decision misses the target; any other void is an error
+    if figure not in figures and bench == "decision" and "wrong or missing" in output:
+        return math.inf
     if figure not in figures:
         raise LoadedError(f"{tag}: the bench printed no {figure}; see {Path(folder) / tag}")
     return figures[figure]
