@@ -28,7 +28,7 @@ export SIGNOFF_JOBS
 # Own checks that fail now, each named in a row of signoff/pending, as
 # --listed-miss CHECK
 SIZING_MISSES  := --listed-miss "full scale"
-LOADED_MISSES  := --listed-miss decision --listed-miss history
+LOADED_MISSES  := --listed-miss decision --listed-miss history --listed-miss kickback
 HISTORY_MISSES :=
 PHASES_MISSES  := --listed-miss ff_cold:lead --listed-miss ss_hot:on
 

@@ -1,6 +1,6 @@
 LISFA flash kickback onto the ladder taps
 * ──────────────────────────────────────────────────────────────
-* kickback.sp   ladder tap deviation around the decision edges
+* kickback.sp   ladder tap deviation over held clock periods
 * ──────────────────────────────────────────────────────────────
 
 .param period = {1 / fclk}
@@ -25,6 +25,13 @@ vclk     clk     0   pulse(0 {vdd} {first - 50p} 100p 100p {period / 2 - 100p} {
 * Windows from 1 ns before to 15 ns after each rising edge. The
 * source's corners also force time points onto the window edges.
 vwindow  window  0   pulse(0 1 {first - 1n - 10p} 10p 10p 16n {period})
+
+* Held periods: from falling edge 1, 3 and 5, where the input keeps
+* its level, each to the next falling edge.
+vheld    held    0   pwl(
++   0                  0   {1 * period - 10p}  0   {1 * period}  1   {2 * period - 10p}  1   {2 * period}  0
++   {3 * period - 10p} 0   {3 * period}        1   {4 * period - 10p}  1   {4 * period}  0
++   {5 * period - 10p} 0   {5 * period}        1   {6 * period - 10p}  1   {6 * period}  0 )
 
 * inputs about the common mode, apart by v(diff)
 vcommon  common  0   {vcm}
@@ -86,9 +93,14 @@ echo "kickback: 16 cycles"
 * The settled value of each tap is the transient's first point, the
 * operating point with the clock low and the first input. The taps
 * carry no DC current but the ladder's, so kicks decay back to it.
+* tap_mv is the largest deviation over the held periods, edge_mv the
+* largest in the windows around the rising edges of every period, and
+* input_mv the largest outside them.
+let held        = v(held) gt 0.5
 let inside      = v(window) gt 0.5
 let outside     = 1 - inside
 let tap_worst   = 0
+let edge_worst  = 0
 let input_worst = 0
 set worst_tap   = 0
 set voided      = 0
@@ -109,12 +121,16 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     echo "kickback: no tap $k to probe"
     set voided = 1
   else
+    let peak_held    = vecmax(deviation * held)
     let peak_inside  = vecmax(deviation * inside)
     let peak_outside = vecmax(deviation * outside)
-    echo "kickback: tap $k deviates $&peak_inside mV in windows, $&peak_outside mV outside"
-    if peak_inside > tap_worst
-      let tap_worst = peak_inside
+    echo "kickback: tap $k deviates $&peak_held mV held, $&peak_inside mV in windows, $&peak_outside mV outside"
+    if peak_held > tap_worst
+      let tap_worst = peak_held
       set worst_tap = $k
+    end
+    if peak_inside > edge_worst
+      let edge_worst = peak_inside
     end
     if peak_outside > input_worst
       let input_worst = peak_outside
@@ -125,6 +141,7 @@ end
 if $voided = 0
   echo "kickback: worst tap $worst_tap"
   echo "tap_mv = $&tap_worst"
+  echo "edge_mv = $&edge_worst"
   echo "input_mv = $&input_worst"
 end
 .endc

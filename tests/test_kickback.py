@@ -26,6 +26,11 @@ def rising(n):
     return (n - 0.5) * PERIOD
 
 
+def falling(n):
+    """Time of falling CLK edge n (1 to 16) in the deck."""
+    return n * PERIOD
+
+
 def flash(capacitors=(), kicks=(), missing=None, uneven=None):
     """Stand-in flash: a plain ladder of sixteen segments, equal but
     for segment uneven at twice the value, a capacitor on each tap
@@ -62,7 +67,9 @@ def test_kick_inside_a_window_reads_q_over_c(tmp_path):
     charge = 23e-15
     figures, output = run(DECK, flash([5], [(5, rising(6) + 5e-9, charge)]), tmp_path, models=False)
     assert time_constant(5) == pytest.approx(1.375e-9)
+    # rising edge 6 lies in the period held from falling edge 5
     assert figures["tap_mv"] == pytest.approx(1e3 * charge / TAP_CAPACITOR, rel=0.02)
+    assert figures["edge_mv"] == pytest.approx(figures["tap_mv"], rel=1e-6)
     assert figures["input_mv"] < 0.01 * figures["tap_mv"]
     assert worst_tap(output) == 5
 
@@ -73,8 +80,39 @@ def test_kick_before_a_window_decays_into_it(tmp_path):
     opens = rising(9) - 1e-9
     figures, _ = run(DECK, flash([5], [(5, opens - 2e-9, charge)]), tmp_path, models=False)
     peak = 1e3 * charge / TAP_CAPACITOR
-    assert figures["tap_mv"] == pytest.approx(peak * math.exp(-2e-9 / time_constant(5)), rel=0.03)
+    assert figures["edge_mv"] == pytest.approx(peak * math.exp(-2e-9 / time_constant(5)), rel=0.03)
     assert figures["input_mv"] == pytest.approx(peak, rel=0.02)
+    assert figures["tap_mv"] < 0.01 * peak
+
+
+# ── held periods ──────────────────────────────────────────────
+
+def test_kick_at_a_held_falling_edge_reads_q_over_c(tmp_path):
+    # 1 ns after falling edge 3, outside the windows, input held
+    charge = 23e-15
+    figures, output = run(DECK, flash([5], [(5, falling(3) + 1e-9, charge)]), tmp_path, models=False)
+    peak = 1e3 * charge / TAP_CAPACITOR
+    assert figures["tap_mv"] == pytest.approx(peak, rel=0.02)
+    assert figures["input_mv"] == pytest.approx(peak, rel=0.02)
+    assert figures["edge_mv"] < 0.01 * peak
+    assert worst_tap(output) == 5
+
+
+def test_kick_where_the_input_moves_is_not_held(tmp_path):
+    # 1 ns after falling edge 7, where the input ramps to a new level
+    charge = 23e-15
+    figures, _ = run(DECK, flash([5], [(5, falling(7) + 1e-9, charge)]), tmp_path, models=False)
+    peak = 1e3 * charge / TAP_CAPACITOR
+    assert figures["tap_mv"] < 0.01 * peak
+    assert figures["input_mv"] == pytest.approx(peak, rel=0.02)
+
+
+def test_kick_before_a_held_period_decays_into_it(tmp_path):
+    # 2 ns before falling edge 5 opens the period held from it
+    charge = 23e-15
+    figures, _ = run(DECK, flash([5], [(5, falling(5) - 2e-9, charge)]), tmp_path, models=False)
+    peak = 1e3 * charge / TAP_CAPACITOR
+    assert figures["tap_mv"] == pytest.approx(peak * math.exp(-2e-9 / time_constant(5)), rel=0.03)
 
 
 # ── worst tap and sign ────────────────────────────────────────
@@ -85,7 +123,8 @@ def test_kick_before_a_window_decays_into_it(tmp_path):
     ((3, 12e-15), (12, -20e-15), 12),
 ], ids=["larger_first", "larger_last", "larger_negative"])
 def test_largest_kick_is_picked(tmp_path, early, late, big_tap):
-    kicks = [(early[0], rising(4) + 5e-9, early[1]), (late[0], rising(11) + 5e-9, late[1])]
+    # both in held periods, after falling edges 1 and 5
+    kicks = [(early[0], falling(1) + 1e-9, early[1]), (late[0], falling(5) + 1e-9, late[1])]
     figures, output = run(DECK, flash([3, 12], kicks), tmp_path, models=False)
     assert figures["tap_mv"] == pytest.approx(1e3 * 20e-15 / TAP_CAPACITOR, rel=0.02)
     assert worst_tap(output) == big_tap
@@ -97,12 +136,13 @@ def test_quiet_ladder_reads_zero(tmp_path):
     # taps up to 21 mV off their ideal values, but at rest
     figures, _ = run(DECK, flash(uneven=9), tmp_path, models=False)
     assert abs(figures["tap_mv"]) < 1e-6
+    assert abs(figures["edge_mv"]) < 1e-6
     assert abs(figures["input_mv"]) < 1e-6
 
 
 def test_missing_tap_voids(tmp_path):
     figures, output = run(DECK, flash([5], [(5, rising(6) + 5e-9, 23e-15)], missing=7), tmp_path, models=False)
-    assert "tap_mv" not in figures and "input_mv" not in figures
+    assert "tap_mv" not in figures and "edge_mv" not in figures and "input_mv" not in figures
     assert "no tap 7 to probe" in output
 
 

@@ -55,7 +55,7 @@ The comparator, the bias block and the clock block are laid out by `lisfa/layout
 
 `lisfa_flash4` holds the ladder (the `lisfa_ladder` test cell's netlist), `lisfa_bias`, `lisfa_clock` and fifteen comparators; comparator k takes tap k as REFP and tap 16-k as REFN, and its OUT is D k. Its netlist is hierarchical: every subcircuit is written once, children first.
 
-Five benches run in `signoff run`. `benches/offset.sp` finds the threshold at mid scale and at the +7 LSB references in each mismatch sample, with the comparator clocked at 25 MS/s by the clock block under the pin load of the flash's other fourteen comparators, on the ladder, by a successive-approximation search whose trial input moves at each falling edge with a 5 ns ramp, and `benches/decision.sp` times a decision at 1 mV beyond the threshold after an opposite full-scale decision; both rows are judged on the extracted comparator. Three benches run on the flash: `benches/thresholds.sp` bisects all fifteen thresholds together from brackets seeded by the taps' operating point and its post script `python -m lisfa.checks.linearity` prints the largest DNL and INL, `benches/fft.sp` samples a -0.5 dBFS sine in bin 13 for 64 cycles and its post script `python -m lisfa.checks.spectrum` prints SNDR and ENOB, and `benches/kickback.sp` clocks the flash for sixteen cycles and prints the largest tap deviation around the rising edges (`tap_mv`) and away from them (`input_mv`). The flash rows are judged on the extracted flash; their design and figures are in `doc/flash_sky130.rst`. Every bench includes the simulator settings of `benches/settings/chosen.spice` (KLU), which `make settings-proof` compares with ngspice's defaults. Each bench prints its cycles or transients, which `make bench-times` sums against the CI budget. The faults that re-run a row run its bench at one corner named in their entry, through `make fault-row`. A sixth bench, `benches/history.sp`, finds the comparator's threshold after a full-scale input of either sign and after a neutral one, by a search of short transients from an operating point, and prints the largest shift (`history_mv`); no row of the specification uses it, so it runs with 100 fF on the schematic in `make loaded` and on the extracted comparator, bias and clock in `make history-extracted`, where `python -m lisfa.checks.history` holds it to 0.3 mV at every corner. The decision bench takes its threshold from trials of two clock cycles at the input under test, the neutral history that the plan names. A seventh bench, `benches/phases.sp`, times LATCH, ISOLATE and EQUALIZEB against the CLK edges in the extracted flash; no row uses it either, and `make clock-phases` runs it at every corner, where `python -m lisfa.checks.phases` holds ISOLATE at least 100 ps outside LATCH and the end of equalising between 5.5 and 10 ns after the falling edge.
+Five benches run in `signoff run`. `benches/offset.sp` finds the threshold at mid scale and at the +7 LSB references in each mismatch sample, with the comparator clocked at 25 MS/s by the clock block under the pin load of the flash's other fourteen comparators, on the ladder, by a successive-approximation search whose trial input moves at each falling edge with a 5 ns ramp, and `benches/decision.sp` times a decision at 1 mV beyond the threshold after an opposite full-scale decision; both rows are judged on the extracted comparator. Three benches run on the flash: `benches/thresholds.sp` bisects all fifteen thresholds together from brackets seeded by the taps' operating point and its post script `python -m lisfa.checks.linearity` prints the largest DNL and INL, `benches/fft.sp` samples a -0.5 dBFS sine in bin 13 for 64 cycles and its post script `python -m lisfa.checks.spectrum` prints SNDR and ENOB, and `benches/kickback.sp` clocks the flash for sixteen cycles and prints the largest tap deviation over the periods in which the input holds its level (`tap_mv`), around the rising edges (`edge_mv`) and away from them (`input_mv`). The flash rows are judged on the extracted flash; their design and figures are in `doc/flash_sky130.rst`. Every bench includes the simulator settings of `benches/settings/chosen.spice` (KLU), which `make settings-proof` compares with ngspice's defaults. Each bench prints its cycles or transients, which `make bench-times` sums against the CI budget. The faults that re-run a row run its bench at one corner named in their entry, through `make fault-row`. A sixth bench, `benches/history.sp`, finds the comparator's threshold after a full-scale input of either sign and after a neutral one, by a search of short transients from an operating point, and prints the largest shift (`history_mv`); no row of the specification uses it, so it runs with 100 fF on the schematic in `make loaded` and on the extracted comparator, bias and clock in `make history-extracted`, where `python -m lisfa.checks.history` holds it to 0.3 mV at every corner. The decision bench takes its threshold from trials of two clock cycles at the input under test, the neutral history that the plan names. A seventh bench, `benches/phases.sp`, times LATCH, ISOLATE and EQUALIZEB against the CLK edges in the extracted flash; no row uses it either, and `make clock-phases` runs it at every corner, where `python -m lisfa.checks.phases` holds ISOLATE at least 100 ps outside LATCH and the end of equalising between 5.5 and 10 ns after the falling edge.
 
 ## 5 Other targets
 
