@@ -1127,6 +1127,6 @@ the comparator was clocked by the laid-out clock.
      - high
      - Laid-out clock ended equalising 15.4 ns after the falling edge at
        ss_hot; clocked offset -33.6 to 23.9 mV.
-     - DA precharged through K1, logic inverter, 42 µm resistor: 5.9 to
-       9.6 ns.
+     - DA precharged through K1, logic inverter, 56 µm resistor: 7.5 to
+       12.1 ns.
      - Offset rows; ``make clock-phases``.

@@ -65,13 +65,10 @@ def test_phase_order(cell, corner, tmp_path):
     assert times["isolate_up"] < times["latch_up"] - 100e-12
     assert times["isolate_down"] > times["latch_down"] + 100e-12
 
-    # Equalising from the falling edge, and over with at least 10 ns of
-    # tracking left before the next rising edge. The schematic has none
-    # of the layout's wiring, which adds 1.0 to 2.4 ns, so the end past
-    # the 5 ns input ramp is held on the extracted flash (make
-    # clock-phases).
+    # equalising from the falling edge past the 5 ns ramp, and over
+    # with at least 10 ns of tracking left before the next rising edge
     assert FALL < times["equalize_on"] < FALL + 0.5e-9
-    assert times["equalize_on"] + 1e-9 < times["equalize_off"] < FALL + 10e-9
+    assert FALL + 5.5e-9 < times["equalize_off"] < FALL + 10e-9
 
 
 # ── floorplan ─────────────────────────────────────────────────

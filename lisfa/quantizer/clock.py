@@ -16,7 +16,7 @@ PORTS = ["CLK", "LATCH", "ISOLATE", "EQUALIZEB", "VDD", "VSS"]
 # four gates before the StrongARM tail turns on and close three gates
 # after its reset, which leaves room for the skew of the clock lines.
 # EQUALIZEB is low from two gates after the falling edge until an RC
-# copy of CLK crosses the threshold of a logic inverter, 5.9 to 9.6 ns
+# copy of CLK crosses the threshold of a logic inverter, 7.5 to 12.1 ns
 # later over the corners in the extracted flash, which covers the 5 ns
 # input ramp. A PMOS on K1 charges the copy to VDD while CLK is high,
 # so the delay does not follow the length of the high phase.

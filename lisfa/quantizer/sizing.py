@@ -50,7 +50,7 @@ UNITS = {
     "switch":      ("pmos_lvt", 0.42, 0.35),
     "equalizer":   ("pmos_lvt", 1.0, 0.35),
     "divider":     ("rhigh", 0.35, 24.0),
-    "delay":       ("rhigh", 0.35, 42.0),
+    "delay":       ("rhigh", 0.35, 56.0),
     "gate_cap":    ("nmos", 5.0, 4.0),
     "hold":        ("nmos", 2.0, 1.0),
     "latch_tail":  ("nmos", 1.0, 0.15),
