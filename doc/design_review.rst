@@ -295,8 +295,8 @@ the first comparator and on the present one.
        operating point.
      - The full-scale check of ``make sizing`` at comparators 1 and 15.
        The common mode stays in its window at every corner, but an input
-       device is in triode by 35 mV at ss_hot: listed miss
-       ``lisfa:check:sizing_full_scale``.
+       device is in triode by 35 mV at ss_hot: listed miss, item (1)
+       of ``lisfa:cell:comparator_sky130``.
 
 5 Review of the redesign
 ========================
