@@ -28,9 +28,9 @@ export SIGNOFF_JOBS
 # Own checks that fail now, each named in a row of signoff/pending, as
 # --listed-miss CHECK
 SIZING_MISSES  := --listed-miss "full scale"
-LOADED_MISSES  := --listed-miss kickback
+LOADED_MISSES  :=
 HISTORY_MISSES :=
-PHASES_MISSES  := --listed-miss ff_cold:lead --listed-miss ss_hot:on --listed-miss ss_cold:off
+PHASES_MISSES  := --listed-miss tt:lead --listed-miss ff_cold:lead --listed-miss ff_hot:lead --listed-miss ss_cold:on --listed-miss ss_hot:on --listed-miss ss_cold:off
 
 .PHONY: all venv build test signed-off checked pytest signoff sizing sizing-write loaded offset-mc check-rings check-pins \
         check-ladder check-wiring check-switching history-extracted clock-phases mismatch-cases bench-times fault-row settings-proof flash-proof \

@@ -1111,8 +1111,9 @@ bench. The rows below give its findings and what was done.
 14 Faults found after extraction
 ================================
 
-The row below records a fault that the project's benches missed until
-the comparator was clocked by the laid-out clock.
+The rows below record faults that the project's benches missed: E1
+until the comparator was clocked by the laid-out clock, E2 until the
+kickback bench judged the periods in which the input is held.
 
 .. list-table::
    :header-rows: 1
@@ -1130,3 +1131,83 @@ the comparator was clocked by the laid-out clock.
      - DA precharged through K1, logic inverter, 56 µm resistor: 7.5 to
        12.1 ns.
      - Offset rows; ``make clock-phases``.
+   * - E2
+     - high
+     - Held input: every tap fell 11.5 to 18.0 mV at the falling edge, as
+       the equaliser dropped the outputs' common mode.
+     - Two 40 µm² gate capacitors on each of REFP and REFN: 4.14 to
+       5.87 mV.
+     - Kickback row.
+
+15 Review of the reference capacitors
+=====================================
+
+The gate capacitors on REFP and REFN (``lisfa/quantizer/comparator.py``,
+BYPASS) were reviewed by a reviewer who had no part in them and got the
+requirements, the change and the attempts before it. It ran scratch
+decks on the extracted flash before and after the change at ff_cold and
+ss_cold, with the input held at +0.5 and +7.5 LSB, stepped to ±8 LSB
+and driven through 1 kΩ, and the capacitors' C-V at ss_cold, tt and
+ff_hot. It did not run ``benches/kickback.sp`` itself, the flash at tt,
+ss_hot or ff_hot, or the offset, thresholds, fft, decision and history
+benches. The rows below give its findings and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - T1
+     - high
+     - The capacitors spread the kick rather than remove it: the tap
+       deviation integrated over 20 ns is 41.6 mV·ns against 42.1
+       before (tap 5, ff_cold). The outputs' common-mode step, its kick
+       at the end of equalising and the inputs' kick (10.7 mV on VINP,
+       14.9 mV on VINN through 1 kΩ) remain.
+     - None; the issue's mend at the cause is open (Section 14, E2).
+     - None.
+   * - T2
+     - low
+     - Through 1 kΩ input sources, as in the issue, ff_cold gives
+       6.13 mV against 5.88 with ideal ones; both are over the 5 mV
+       schematic target of ``make loaded``.
+     - None; the row's margin is 3.9 mV.
+     - Kickback row.
+   * - T3
+     - none
+     - Four units give 589 fF on tap 1 (0.794 V) and 630 fF on tap 15
+       at ss_cold; depletion does not weaken the bottom taps.
+     - None needed.
+     - None.
+   * - T4
+     - medium
+     - The taps settle slower: at the next rising edge tap 5 is off by
+       0.82 mV (0.25 before) at ff_cold and 1.28 mV (0.33) at ss_cold,
+       and comparator 4's reference difference by 0.76 and 1.24 mV. The
+       one-comparator offset and history benches do not see it.
+     - None; 1.28 mV is 1.5% of an LSB, against the 0.5 LSB of the
+       dnl and inl rows.
+     - None; no bench reads the taps at the decision edge.
+   * - T5
+     - none
+     - The input's own feedthrough moves the taps less: 8.07 mV against
+       21.87 after a step to -8 LSB at ff_cold.
+     - None needed.
+     - None.
+   * - T6
+     - low
+     - The documents widen ``lisfa_clock`` from 48.65 to 65.93 µm, which
+       this change does not explain.
+     - The width came with the EQUALIZEB delay fix (commits 41ab5df
+       and 05a9c17); the area tables still gave the earlier width.
+     - None.
+   * - T7
+     - medium
+     - With two of the four units on each tap removed, ff_cold still
+       gives 8.68 mV and passes; no test checked the capacitors.
+     - ``tests/test_sizing.py`` checks both references carry two units.
+     - ``test_both_references_carry_the_bypass``.

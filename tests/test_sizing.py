@@ -252,3 +252,28 @@ def test_missing_count():
         comparator.netlist("lisfa_test", counts)
     with pytest.raises(GeneratorError, match="must be a whole number"):
         bias.netlist("lisfa_test", dict(counts, bias_diode=0))
+
+
+# ── reference bypass ──────────────────────────────────────────
+
+def bypass_units(circuit):
+    """Gate-capacitor units on each reference, with every other terminal on VSS."""
+    units = {}
+    for device in circuit.devices:
+        if device.role == "gate_cap" and device.g in ("REFP", "REFN") and {device.d, device.s, device.b} == {"VSS"}:
+            units[device.g] = units.get(device.g, 0) + device.count
+    return units
+
+
+def test_both_references_carry_the_bypass():
+    _, counts = maps.read("sky130")
+    units = bypass_units(comparator.netlist("lisfa_comparator", counts))
+    assert units == {"REFP": 2, "REFN": 2}
+
+
+def test_bypass_on_a_wrong_net_is_not_counted():
+    _, counts = maps.read("sky130")
+    circuit = comparator.netlist("lisfa_comparator", counts)
+    circuit.devices = [device for device in circuit.devices if device.name != "bypass_refn"]
+    circuit.add("bypass_refn", "gate_cap", "VSS", "VINN", "VSS", "VSS", count=2)
+    assert bypass_units(circuit) == {"REFP": 2}

@@ -30,6 +30,17 @@ PREAMP = [
     ("clamp_n",      "clamp",        "OUTN", "OUTN", "OUTP", "VSS"),
 ]
 
+# ── reference bypass ──────────────────────────────────────────
+# Gate capacitors from REFP and REFN to VSS hold the taps against the
+# charge that the outputs' common-mode step at the falling CLK edge
+# sends back through the input devices and the wiring. The step comes
+# from the equaliser's channel charge and the clock trunks; an equaliser
+# small enough to halve it leaves too much of the previous decision.
+BYPASS = [
+    ("bypass_refp",  "gate_cap",     "VSS",  "REFP", "VSS",  "VSS"),
+    ("bypass_refn",  "gate_cap",     "VSS",  "REFN", "VSS",  "VSS"),
+]
+
 # ── common-mode loop ──────────────────────────────────────────
 # The outputs meet at CMS through two equal resistors. As CMS rises,
 # the reference side of the loop's pair takes less of a fixed current
@@ -105,7 +116,7 @@ LATCH = [
     ("nand_outb_nb",    "logic_n",       "NB",   "OUT",  "VSS",  "VSS"),
 ]
 
-DEVICES = PREAMP + COMMON_MODE + SWITCHES + LATCH
+DEVICES = PREAMP + BYPASS + COMMON_MODE + SWITCHES + LATCH
 
 
 def parallel(circuit, name, role, count, nodes):
@@ -144,10 +155,11 @@ def netlist(name, counts):
 # ── floorplan ─────────────────────────────────────────────────
 # Rings from the bottom: the loads in an n-well; the output sinks under
 # the tails and the loop's pair, so that the loop's node VCS stays
-# short; the input array, its clamps and the hold capacitors; the sense
-# resistors and the StrongARM's NMOS side; then a second n-well with
-# the switches and the StrongARM's PMOS side. No ring
-# is taller than twice the 15 um that latch-up allows from a tap. Each
+# short; the reference capacitors under the input array, its clamps and
+# the hold capacitors; the sense resistors and the StrongARM's NMOS
+# side; then a second n-well with the switches and the StrongARM's PMOS
+# side. No ring is taller than twice the 15 um that latch-up allows
+# from a tap. Each
 # row lists one finger per device unit, left to right; | starts a new
 # diffusion. A dummy shorts the region beside it, so dummies stand
 # only where they load both sides of a pair alike: none on the clamps
@@ -175,6 +187,7 @@ FLOORPLAN = [
          Block("common_mode", ("dummy cm_input_sense cm_input_reference",))),
     )),
     Band("p+", "VSS", (
+        (Block("bypass", ("bypass_refp bypass_refp bypass_refn bypass_refn",)),),
         (Block("input", ("dummy input_vinp input_refn input_vinn input_refp "
                          "input_refp input_vinn input_refn input_vinp dummy",
                          "dummy input_vinn input_refp input_vinp input_refn "

@@ -69,7 +69,7 @@ FIXED = {
     "latch_cross_np": 1, "latch_cross_nn": 1, "latch_cross_pp": 1, "latch_cross_pn": 1,
     "reset_xn": 1, "reset_xp": 1, "reset_p1": 1, "reset_p2": 1,
     "isolate_p": 1, "isolate_n": 1, "equalize": 2, "equalize_held": 1, "vcmo_cap": 1, "hold_p": 1, "hold_n": 1,
-    "divider_top": 6, "divider_bottom": 13,
+    "divider_top": 6, "divider_bottom": 13, "bypass_refp": 2, "bypass_refn": 2,
 }
 
 # ── limits ────────────────────────────────────────────────────

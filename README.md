@@ -49,7 +49,7 @@ The ladder's ports are TAP0 to TAP16 and the ring net, which is also the third t
 
 ## 4 Comparator and flash
 
-`lisfa_comparator`, `lisfa_bias`, `lisfa_clock` and `lisfa_flash4` are built as schematics from the device map `lisfa/quantizer/maps/sky130.json` that the sizing code writes. The comparator's preamplifier reaches its StrongARM latch through switches that open on the rising edge, and its outputs are shorted for the first few nanoseconds after the falling edge; `lisfa_clock` makes the three clocks for all fifteen comparators, and `lisfa_bias` makes VCMO. Their design, sizing, layout and bench results are in `doc/comparator_sky130.rst`.
+`lisfa_comparator`, `lisfa_bias`, `lisfa_clock` and `lisfa_flash4` are built as schematics from the device map `lisfa/quantizer/maps/sky130.json` that the sizing code writes. The comparator's preamplifier reaches its StrongARM latch through switches that open on the rising edge, and its outputs are shorted for the first few nanoseconds after the falling edge; gate capacitors on REFP and REFN hold the ladder taps against the kick of that edge; `lisfa_clock` makes the three clocks for all fifteen comparators, and `lisfa_bias` makes VCMO. Their design, sizing, layout and bench results are in `doc/comparator_sky130.rst`.
 
 The comparator, the bias block and the clock block are laid out by `lisfa/layout/blocks.py` from a floorplan table in each module: rings of tiers of blocks, each block rows of one unit geometry with one finger per unit, joined by metal-3 trunks and metal-4 bridges. The schematic holds the dummies that the floorplan draws. `signoff` extracts these three cells with capacitance only; why is in `doc/comparator_sky130.rst` Section 8. `lisfa_flash4` is laid out by `lisfa/quantizer/floorplan.py`: the clock block, the bias block and the fifteen comparators in one column, interleaved 1, 15, 2, 14 up to 7, 9 and 8, the folded ladder at the bottom left with its taps rising in pairs in a channel beside the column, and D1 to D15 brought down in order in a channel on the right; it is extracted flat with capacitance only (`doc/flash_sky130.rst` Section 8).
 
