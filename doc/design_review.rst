@@ -1113,7 +1113,8 @@ bench. The rows below give its findings and what was done.
 
 The rows below record faults that the project's benches missed: E1
 until the comparator was clocked by the laid-out clock, E2 until the
-kickback bench judged the periods in which the input is held.
+kickback bench judged the periods in which the input is held, and E3
+because every bench drives the input from an ideal source.
 
 .. list-table::
    :header-rows: 1
@@ -1138,6 +1139,13 @@ kickback bench judged the periods in which the input is held.
      - Two 40 µm² gate capacitors on each of REFP and REFN: 4.14 to
        5.87 mV.
      - Kickback row.
+   * - E3
+     - medium
+     - 1 kΩ on each input: the 1 mV decision after an opposite
+       full-scale input fails for comparators 1, 8 and 15 at ff_cold
+       and ff_hot.
+     - Low-impedance source required (flash datasheet Sections 2, 3).
+     - None; every bench drives the input ideally.
 
 15 Review of the reference capacitors
 =====================================
